@@ -1,8 +1,30 @@
 SCHEMATICS := $(wildcard xschem/por_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+SIGNOFF := signoff/andonreset.toml
 
-.PHONY: netlist
+.PHONY: netlist sim test pytest signoff corners crossings
+
 netlist: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.sh
 	tools/netlist.sh $* build/xschem
+
+# the whole macro at typical: 1 ms power-up, then the two dips
+sim: netlist
+	signoff sim $(SIGNOFF) powerup --corner tt --at tramp=1m
+	signoff sim $(SIGNOFF) dips --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+# block benches at the crossings of the ranges, outside CI; results go to build/runs
+crossings: netlist
+	CELLS="por_bmref" RUN=startup-ss_cold-1u tools/block.sh benches/startup.sp ss_cold tramp=1u
+	CELLS="por_bmref" RUN=startup-ff_hot-10m tools/block.sh benches/startup.sp ff_hot tramp=10m

@@ -170,7 +170,9 @@ def iq_ua(t, i_supply, t0, t1):
     return mean * 1e6
 
 
+# DET releases below vfall - margin, counted while vdd >= 0.9 V as the edges are
 def det_early(t, vdd, det, vfall, margin=0.020):
     t, vdd, det = _arrays(t, vdd, det)
     times = _crossings(t, det - vdd / 2, rising=True)
-    return int(np.count_nonzero(np.interp(times, t, vdd) < vfall - margin))
+    level = np.interp(times, t, vdd)
+    return int(np.count_nonzero((level < vfall - margin) & (level >= VDD_MIN)))

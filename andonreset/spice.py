@@ -150,6 +150,7 @@ class Session:
             raise SpiceError("ngspice did not start")
         Session._open = True
         self._alive = True
+        self._circuits = 0
         for line in SETTINGS:
             self.command(line)
 
@@ -188,7 +189,9 @@ class Session:
             raise SpiceError(f"no deck {deck_path}")
         if any(c.isspace() for c in deck_path):
             raise SpiceError(f"deck path holds a space: {deck_path}")
-        return self.command(f"source {deck_path}")
+        lines = self.command(f"source {deck_path}")
+        self._circuits += 1
+        return lines
 
     def run(self, analysis):
         # old plots go: every vector comes from this run
@@ -228,8 +231,11 @@ class Session:
 
     def close(self):
         # unload the library: after a fatal error it accepts nothing until reloaded
+        # quit with two kit-model circuits loaded corrupts the heap: remove them first
         if self._alive:
             self._alive = False
+            for _ in range(self._circuits):
+                self._lib.ngSpice_Command(b"remcirc")
             self._lib.ngSpice_Command(b"quit")
             _ctypes.dlclose(self._lib._handle)
             self._lib = None

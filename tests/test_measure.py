@@ -232,3 +232,12 @@ def test_det_early_counts_rising_only():
     assert det_early(t, vdd, det, 1.40) == 2
     assert det_early(t, vdd, det, 1.40, margin=0.0) == 3
     assert det_early(t, vdd, det, 1.20) == 0
+
+
+def test_det_early_ignores_levels_below_0v9():
+    t = np.arange(0, 1e-3, STEP)
+    vdd = pwl(t, (0, 0), (1e-3, 1.8))
+    at = [1e-3 * v / 1.8 for v in (0.40, 0.95, 1.50)]
+    det = vdd * gate(t, *[e for a in at for e in (a, a + 5 * US)])
+    assert det_early(t, vdd, det, 1.40) == 1
+    assert det_early(t, vdd, det, 0.97, margin=0.0) == 1

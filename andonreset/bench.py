@@ -1,0 +1,186 @@
+import os
+import re
+
+import numpy as np
+
+from andonreset import measure
+from andonreset.search import sar
+from andonreset.spice import Session, SpiceError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "spice", "andonreset.spice")
+
+SEARCH_VDD = 1.475
+SEARCH_TEMP = 27
+RAMP_TOP = 1.98
+RAMP_TIME = 1e-3
+
+# tester trial: supply up in 10 us, REARM high until 40 us, DET read 50 us later
+TRIAL_RISE = 10e-6
+TRIAL_REARM = 40e-6
+TRIAL_READ = 90e-6
+EDGE = 100e-9
+
+BITS = ("TRIM3", "TRIM2", "TRIM1", "TRIM0")
+
+
+class Corner:
+    def __init__(self, environ=os.environ):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                   "SIGNOFF_TEMP") if not environ.get(key)]
+        if missing:
+            raise SpiceError("not set: " + " ".join(missing))
+        self.header = environ["SIGNOFF_HEADER"]
+        self.netlist = environ["SIGNOFF_NETLIST"]
+        self.folder = environ["SIGNOFF_DIR"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.environ = environ
+        for path in (self.header, self.netlist, TOP):
+            if not os.path.isfile(path):
+                raise SpiceError(f"no file {path}")
+        os.makedirs(self.folder, exist_ok=True)
+
+    def param(self, name, default):
+        return self.environ.get("SIGNOFF_" + name.upper(), default)
+
+    def header_at(self, temp):
+        with open(self.header) as f:
+            text = f.read()
+        text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", text)
+        if count == 0:
+            raise SpiceError(f"{self.header} sets no .temp")
+        path = os.path.join(self.folder, f"header_{temp:g}C.spice")
+        with open(path, "w") as f:
+            f.write(text)
+        return path
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def top_with_ammeters():
+    # a copy of the top level with a 0 V source in each block's VDD, for the current shares
+    with open(TOP) as f:
+        lines = f.read().splitlines()
+    out, blocks = [], []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "xX" and len(fields) > 2 and fields[1] == "VDD":
+            name = fields[0][1:].lower()
+            blocks.append(name)
+            fields[1] = f"VDD_{name}"
+            out.append(" ".join(fields))
+            out.append(f"Vshare_{name} VDD VDD_{name} 0")
+        else:
+            out.append(line)
+    if not blocks:
+        raise SpiceError(f"{TOP} has no block on VDD")
+    return "\n".join(out) + "\n", blocks
+
+
+def deck(corner, header, supply, code=None, rearm=None, save=("v(VDD)", "v(DET)"), shares=False):
+    lines = ["* andonreset macro bench", f".include {header}", f".include {corner.netlist}"]
+    blocks = []
+    if shares:
+        text, blocks = top_with_ammeters()
+        path = os.path.join(corner.folder, "andonreset_shares.spice")
+        with open(path, "w") as f:
+            f.write(text)
+        lines.append(f".include {path}")
+    else:
+        lines.append(f".include {TOP}")
+    lines += [
+        f"Vsupply supply 0 {pwl(supply)}",
+        "Rsupply supply VDD 1",
+        "Cdecouple VDD 0 100n",
+        "Vpin VDD VDDM 0",
+        "Xmacro VDDM 0 TRIM3 TRIM2 TRIM1 TRIM0 REARM DET RST andonreset",
+        "Crst RST 0 1p",
+        "Cdet DET 0 50f",
+    ]
+
+    # fuse ties: 1 kohm to the pin's VDD for a 1, to VSS for a 0
+    bits = [0, 0, 0, 0] if code is None else [(code >> (3 - k)) & 1 for k in range(4)]
+    for name, bit in zip(BITS, bits):
+        key = name.lower()
+        lines.append(f".param {key}={bit}")
+        lines.append(f"R{key}_high {name} VDD {{1k + (1 - {key}) * 1e12}}")
+        lines.append(f"R{key}_low {name} 0 {{1k + {key} * 1e12}}")
+    if rearm is None:
+        lines.append("Rrearm REARM 0 1k")
+    else:
+        lines.append(f"Vrearm rearm_drive 0 {pwl(rearm)}")
+        lines.append("Rrearm REARM rearm_drive 1k")
+    saves = list(save) + [f"i(v.xmacro.vshare_{name})" for name in blocks]
+    lines.append(".save " + " ".join(saves))
+    lines.append(".end")
+    return "\n".join(lines) + "\n", blocks
+
+
+def write(corner, name, text):
+    path = os.path.join(corner.folder, name)
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+def tran(session, stop, step):
+    session.run(f"tran {step:.6g} {stop:.6g} 0 {step:.6g}")
+    t = session.vector("time")
+    if t[-1] < stop * 0.999:
+        raise SpiceError(f"transient stopped at {t[-1]} before {stop}")
+    return t
+
+
+def set_code(session, code):
+    for k, name in enumerate(BITS):
+        session.command(f"alterparam {name.lower()}={(code >> (3 - k)) & 1}")
+    session.command("reset")
+
+
+def search(session, corner):
+    # the production search at 1.475 V and 27 C, one transient a trial
+    supply = [(0, 0), (TRIAL_RISE, SEARCH_VDD), (TRIAL_READ, SEARCH_VDD)]
+    rearm = [(0, 0), (TRIAL_RISE, SEARCH_VDD), (TRIAL_REARM, SEARCH_VDD), (TRIAL_REARM + EDGE, 0)]
+    text, _ = deck(corner, corner.header_at(SEARCH_TEMP), supply, code=0, rearm=rearm)
+    session.load(write(corner, "search.sp", text))
+    trials = []
+
+    def trial(code):
+        set_code(session, code)
+        t = tran(session, TRIAL_READ, 0.2e-6)
+        vdd, det = session.vector("vdd"), session.vector("det")
+        above = bool(det[-1] > vdd[-1] / 2)
+        trials.append((code, above))
+        return above
+
+    code = sar(trial)
+    return code, trials
+
+
+def threshold_run(session, corner, code):
+    # 0 to 1.98 V in 1 ms and back, at the corner's own temperature
+    supply = [(0, 0), (RAMP_TIME, RAMP_TOP), (RAMP_TIME + 50e-6, RAMP_TOP), (2 * RAMP_TIME + 50e-6, 0)]
+    text, _ = deck(corner, corner.header, supply, code=code)
+    session.load(write(corner, "threshold.sp", text))
+    t = tran(session, 2 * RAMP_TIME + 50e-6, 0.5e-6)
+    vdd, det = session.vector("vdd"), session.vector("det")
+    start = measure.first_crossing(t, vdd, measure.VDD_MIN, rising=True)
+    vrise = measure.threshold(t, vdd, det, rising=True, start=start)
+    vfall = measure.threshold(t, vdd, det, rising=False, start=RAMP_TIME)
+    return vrise, vfall
+
+
+def trimmed(corner):
+    session = Session()
+    code, trials = search(session, corner)
+    vrise, vfall = threshold_run(session, corner, code)
+    return session, code, trials, vrise, vfall
+
+
+def show(name, value):
+    if not np.isfinite(value):
+        raise SpiceError(f"figure {name} is {value}")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,58 @@
+import sys
+
+import numpy as np
+
+from andonreset import measure
+from andonreset.bench import Corner, deck, show, tran, trimmed, write
+
+POWERUP = 1e-3
+DIP1 = 1.5e-3
+DIP2 = 2.2e-3
+STOP = 2.7e-3
+FIRST = 1.0
+SECOND = 0.5
+
+
+def dip(start, level, vdd):
+    edge, bottom = measure.DIP_EDGE, measure.DIP_BOTTOM
+    return [(start, vdd), (start + edge, level), (start + edge + bottom, level),
+            (start + 2 * edge + bottom, vdd)]
+
+
+def main():
+    corner = Corner()
+    # the second dip's depth; its figures are named for 0.5 V only at 0.5 V
+    level = float(corner.param("vdip", SECOND))
+    suffix = "0v5" if level == SECOND else "low"
+    session, code, _, vrise, _ = trimmed(corner)
+
+    supply = [(0, 0), (POWERUP, corner.vdd)] + dip(DIP1, FIRST, corner.vdd) + dip(DIP2, level, corner.vdd)
+    supply.append((STOP, corner.vdd))
+    text, _ = deck(corner, corner.header, supply, code=code,
+                   save=("v(VDD)", "v(RST)", "v(xmacro.cap)", "v(xmacro.lo)"))
+    session.load(write(corner, "dips.sp", text))
+    t = tran(session, STOP, 0.5e-6)
+    vdd, rst = session.vector("vdd"), session.vector("rst")
+    cap, lo = session.vector("xmacro.cap"), session.vector("xmacro.lo")
+    session.close()
+    figures = measure.dips(t, vdd, rst, vrise, DIP1, DIP2, missing_release="fail")
+
+    # inside the second dip, just before VDD recovers
+    end = DIP2 + measure.DIP_EDGE + measure.DIP_BOTTOM
+    show("code", code)
+    show("vrise_v", vrise)
+    show("reasserts", figures["reasserts"])
+    show("rst_edges", figures["rst_edges"])
+    for name in ("delay_1v0_us", "delay_0v5_us"):
+        value = figures[name]
+        if not np.isfinite(value):
+            print(f"{name}: no release after the dip")
+            return 1
+    show("delay_1v0_us", figures["delay_1v0_us"])
+    show(f"delay_{suffix}_us", figures["delay_0v5_us"])
+    show(f"cap_{suffix}_v", float(np.interp(end, t, cap)))
+    show(f"lo_{suffix}_v", float(np.interp(end, t, lo)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,59 @@
+import sys
+
+from andonreset import measure
+from andonreset.bench import Corner, deck, show, tran, trimmed, write
+from andonreset.spice import SpiceError, _number
+
+SETTLE = 500e-6
+WINDOW = 100e-6
+AFTER = 1.3e-3
+
+
+def seconds(text):
+    scale = {"u": 1e-6, "m": 1e-3, "n": 1e-9}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    if not _number(text):
+        raise SpiceError(f"tramp {text!r} is not a time")
+    return float(text)
+
+
+def main():
+    corner = Corner()
+    tramp = seconds(corner.param("tramp", "1m"))
+    session, code, _, vrise, vfall = trimmed(corner)
+
+    # the power-up ramp, run 1.3 ms past its end
+    stop = tramp + AFTER
+    supply = [(0, 0), (tramp, corner.vdd), (stop, corner.vdd)]
+    text, blocks = deck(corner, corner.header, supply, code=code,
+                        save=("v(VDD)", "v(DET)", "v(RST)", "i(Vpin)"), shares=True)
+    session.load(write(corner, "powerup.sp", text))
+    t = tran(session, stop, min(tramp / 20, 1e-6))
+    vdd, det, rst = session.vector("vdd"), session.vector("det"), session.vector("rst")
+    figures = measure.powerup(t, vdd, rst, vrise)
+    release = measure.release_time(t, vdd, rst, measure.first_crossing(t, vdd, 0.9, rising=True))
+    if stop < release + 1e-3:
+        raise SpiceError(f"run ends {stop * 1e6:.0f} us, less than 1 ms past the release at {release * 1e6:.0f} us")
+
+    # quiescent current after both the ramp and the release have settled
+    t0 = max(tramp, release) + SETTLE
+    iq = measure.iq_ua(t, session.vector("i(vpin)"), t0, t0 + WINDOW)
+    shares = {name: measure.iq_ua(t, session.vector(f"i(v.xmacro.vshare_{name})"), t0, t0 + WINDOW)
+              for name in blocks}
+    session.close()
+    if abs(sum(shares.values()) - iq) > 0.02 * iq + 1e-3:
+        raise SpiceError(f"block currents add to {sum(shares.values())} uA, not {iq} uA")
+
+    show("code", code)
+    show("vrise_v", vrise)
+    for name in ("hold_min_pct", "rst_edges", "delay_us", "ok"):
+        show(name, figures[name])
+    show("iq_ua", iq)
+    for name, value in shares.items():
+        show(f"iq_{name}_ua", value)
+    show("det_early", measure.det_early(t, vdd, det, vfall))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,17 @@
+* andonreset trim step: every code on a 1 ms ramp to 1.98 V
+.include $ROOT/spice/andonreset.spice
+.include $ROOT/benches/threshold_fixture.sp
+
+.save v(VDD) v(DET)
+.control
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  tran 0.5u 1.05m 0 0.5u
+  wrdata code_{$code}.txt v(vdd) v(det)
+  destroy all
+end
+.endc
+.end

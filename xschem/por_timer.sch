@@ -1,0 +1,128 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ports} -640 -880 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -600 -840 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -600 -810 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -600 -780 0 0 {name=p3 lab=PB}
+C {devices/ipin.sym} -600 -750 0 0 {name=p4 lab=LO}
+C {devices/iopin.sym} -600 -720 0 0 {name=p5 lab=CAP}
+T {charge path, open while LO = 1} -60 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MC L=8 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l2 lab=m}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l3 lab=PB}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
+T {0.6 of the W=2 L=8 unit: 31 nA} 60 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=l5 lab=m}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l6 lab=CAP}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l7 lab=LO}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l8 lab=VDD}
+T {switch, off while LO = 1} 60 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -50 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -80 0 1 {name=l9 lab=CAP}
+C {devices/lab_pin.sym} 0 -20 0 1 {name=l10 lab=VSS}
+T {2.0 pF: C V_T+ / I = 66 us} 60 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 120 0 1 {name=l11 lab=CAP}
+C {devices/lab_pin.sym} 20 180 0 1 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l13 lab=LO}
+C {devices/lab_pin.sym} 20 150 0 1 {name=l14 lab=VSS}
+T {discharge: 2 pF to 50 mV in 35 ns} 60 130 0 0 0.2 0.2 {}
+T {re-arm: cap drained when VDD falls} 500 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MRA L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 -430 0 1 {name=l15 lab=CAP}
+C {devices/lab_pin.sym} 520 -370 0 1 {name=l16 lab=r}
+C {devices/lab_pin.sym} 480 -400 0 0 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 520 -400 0 1 {name=l18 lab=CAP}
+T {on once CAP > VDD + |Vtp|; well on CAP} 560 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -250 0 0 {name=MRB L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 -280 0 1 {name=l19 lab=r}
+C {devices/lab_pin.sym} 520 -220 0 1 {name=l20 lab=g}
+C {devices/lab_pin.sym} 480 -250 0 0 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 520 -250 0 1 {name=l22 lab=CAP}
+T {stacked: less leakage into g} 560 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -50 0 0 {name=MX L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 -80 0 1 {name=l23 lab=CAP}
+C {devices/lab_pin.sym} 520 -20 0 1 {name=l24 lab=VSS}
+C {devices/lab_pin.sym} 480 -50 0 0 {name=l25 lab=g}
+C {devices/lab_pin.sym} 520 -50 0 1 {name=l26 lab=VSS}
+T {drains CAP; sized for the 0 V dip} 560 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MG1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -430 0 1 {name=l27 lab=g}
+C {devices/lab_pin.sym} 920 -370 0 1 {name=l28 lab=x}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l29 lab=VDD}
+C {devices/lab_pin.sym} 920 -400 0 1 {name=l30 lab=VSS}
+T {long: weak below 1.2 V, releases g above} 960 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -250 0 0 {name=MG2 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -280 0 1 {name=l31 lab=x}
+C {devices/lab_pin.sym} 920 -220 0 1 {name=l32 lab=VSS}
+C {devices/lab_pin.sym} 880 -250 0 0 {name=l33 lab=x}
+C {devices/lab_pin.sym} 920 -250 0 1 {name=l34 lab=VSS}
+T {wide diode: g floor near 0.1 V} 960 -270 0 0 0.2 0.2 {}
+T {latch: g held while VDD is low} 900 -130 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -50 0 0 {name=MH1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -80 0 1 {name=l35 lab=VDD}
+C {devices/lab_pin.sym} 920 -20 0 1 {name=l36 lab=h}
+C {devices/lab_pin.sym} 880 -50 0 0 {name=l37 lab=g}
+C {devices/lab_pin.sym} 920 -50 0 1 {name=l38 lab=VDD}
+T {h = !g} 960 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MH2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l39 lab=h}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l41 lab=g}
+C {devices/lab_pin.sym} 920 100 0 1 {name=l42 lab=VSS}
+T {lvt: sets at g near 0.35 V} 960 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 250 0 0 {name=MK1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 220 0 1 {name=l43 lab=CAP}
+C {devices/lab_pin.sym} 920 280 0 1 {name=l44 lab=k1}
+C {devices/lab_pin.sym} 880 250 0 0 {name=l45 lab=h}
+C {devices/lab_pin.sym} 920 250 0 1 {name=l46 lab=CAP}
+T {keeper from CAP, 4 in series:} 960 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 400 0 0 {name=MK2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 370 0 1 {name=l47 lab=k1}
+C {devices/lab_pin.sym} 920 430 0 1 {name=l48 lab=k2}
+C {devices/lab_pin.sym} 880 400 0 0 {name=l49 lab=h}
+C {devices/lab_pin.sym} 920 400 0 1 {name=l50 lab=CAP}
+T {no supply left once CAP is drained} 960 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 550 0 0 {name=MK3 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 520 0 1 {name=l51 lab=k2}
+C {devices/lab_pin.sym} 920 580 0 1 {name=l52 lab=k3}
+C {devices/lab_pin.sym} 880 550 0 0 {name=l53 lab=h}
+C {devices/lab_pin.sym} 920 550 0 1 {name=l54 lab=CAP}
+T {L = 32 in all} 960 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 700 0 0 {name=MK4 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l55 lab=k3}
+C {devices/lab_pin.sym} 920 730 0 1 {name=l56 lab=g}
+C {devices/lab_pin.sym} 880 700 0 0 {name=l57 lab=h}
+C {devices/lab_pin.sym} 920 700 0 1 {name=l58 lab=CAP}
+T {L = 8 is the longest bin} 960 680 0 0 0.2 0.2 {}
+T {estimated wire load, 2 fF each internal net} 1360 -480 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1400 -400 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 -430 0 1 {name=l59 lab=m}
+C {devices/lab_pin.sym} 1400 -370 0 1 {name=l60 lab=VSS}
+C {devices/capa.sym} 1400 -300 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 -330 0 1 {name=l61 lab=r}
+C {devices/lab_pin.sym} 1400 -270 0 1 {name=l62 lab=VSS}
+C {devices/capa.sym} 1400 -200 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 -230 0 1 {name=l63 lab=g}
+C {devices/lab_pin.sym} 1400 -170 0 1 {name=l64 lab=VSS}
+C {devices/capa.sym} 1400 -100 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 -130 0 1 {name=l65 lab=x}
+C {devices/lab_pin.sym} 1400 -70 0 1 {name=l66 lab=VSS}
+C {devices/capa.sym} 1400 0 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 -30 0 1 {name=l67 lab=h}
+C {devices/lab_pin.sym} 1400 30 0 1 {name=l68 lab=VSS}
+C {devices/capa.sym} 1400 100 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 70 0 1 {name=l69 lab=k1}
+C {devices/lab_pin.sym} 1400 130 0 1 {name=l70 lab=VSS}
+C {devices/capa.sym} 1400 200 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 170 0 1 {name=l71 lab=k2}
+C {devices/lab_pin.sym} 1400 230 0 1 {name=l72 lab=VSS}
+C {devices/capa.sym} 1400 300 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 270 0 1 {name=l73 lab=k3}
+C {devices/lab_pin.sym} 1400 330 0 1 {name=l74 lab=VSS}
