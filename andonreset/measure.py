@@ -157,14 +157,18 @@ def dips(t, vdd, rst, vrise, dip1_start, dip2_start, missing_release="raise"):
             "delay_1v0_us": delays[0], "delay_0v5_us": delays[1]}
 
 
-def iq_ua(t, i_supply, t0, t1):
-    t, i = _arrays(t, i_supply)
+def average(t, x, t0, t1):
+    t, x = _arrays(t, x)
     if not t[0] <= t0 < t1 <= t[-1]:
         raise MeasureError(f"window {t0} to {t1} is empty or outside {t[0]} to {t[-1]}")
     inside = (t > t0) & (t < t1)
     tw = np.concatenate(([t0], t[inside], [t1]))
-    iw = np.interp(tw, t, i)
-    mean = float(np.sum((iw[1:] + iw[:-1]) / 2 * np.diff(tw)) / (t1 - t0))
+    xw = np.interp(tw, t, x)
+    return float(np.sum((xw[1:] + xw[:-1]) / 2 * np.diff(tw)) / (t1 - t0))
+
+
+def iq_ua(t, i_supply, t0, t1):
+    mean = average(t, i_supply, t0, t1)
     if mean < 0:
         raise MeasureError(f"supply current {mean} A is negative: check its sign")
     return mean * 1e6

@@ -39,7 +39,8 @@ def main():
     # quiescent current after both the ramp and the release have settled
     t0 = max(tramp, release) + SETTLE
     iq = measure.iq_ua(t, session.vector("i(vpin)"), t0, t0 + WINDOW)
-    shares = {name: measure.iq_ua(t, session.vector(f"i(v.xmacro.vshare_{name})"), t0, t0 + WINDOW)
+    # a block that only leaks can show a few pA either way
+    shares = {name: 1e6 * measure.average(t, session.vector(f"i(v.xmacro.vshare_{name})"), t0, t0 + WINDOW)
               for name in blocks}
     session.close()
     if abs(sum(shares.values()) - iq) > 0.02 * iq + 1e-3:

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from andonreset.measure import (MeasureError, count_edges, det_early, dips, first_crossing, hold_end,
+from andonreset.measure import (MeasureError, average, count_edges, det_early, dips, first_crossing, hold_end,
                                 hold_min_pct, iq_ua, powerup, release_time, threshold)
 
 US = 1e-6
@@ -241,3 +241,12 @@ def test_det_early_ignores_levels_below_0v9():
     det = vdd * gate(t, *[e for a in at for e in (a, a + 5 * US)])
     assert det_early(t, vdd, det, 1.40) == 1
     assert det_early(t, vdd, det, 0.97, margin=0.0) == 1
+
+
+def test_average_keeps_its_sign():
+    t = np.arange(0, 1e-3, STEP)
+    i = np.where(t < 0.5e-3, -2e-12, -4e-12)
+    assert average(t, i, 0.4e-3, 0.6e-3) == pytest.approx(-3e-12, rel=1e-3)
+    assert average(t, -i, 0.6e-3, 0.8e-3) == pytest.approx(4e-12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        average(t, i, 0.6e-3, 2e-3)

@@ -175,6 +175,12 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l120 lab=VDD}
 T {re-arm: discharges r into a falling VDD} 60 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MSJ L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l901 lab=r}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l902 lab=VSS}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l903 lab=jd}
+C {devices/lab_pin.sym} 20 640 0 1 {name=l904 lab=VSS}
+T {judge copy, 5 nA while REFOK = 0: holds r low with the loop off, where both copies above only leak} 60 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 80 0 0 {name=MXP L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 50 0 1 {name=l121 lab=VDD}
 C {devices/lab_pin.sym} 520 110 0 1 {name=l122 lab=x}

@@ -21,6 +21,59 @@ near 1.0 to 1.2 V, where a pfet or a transmission gate has almost no overdrive. 
 below the stack, with nfet switches gated from VDD, so that every tap is below 0.5 V and each switch
 has at least 1.1 V of gate drive at the lowest supply.
 
+## Reference (por_bmref)
+
+**lvt nfets at L = 32 µm would not simulate.** The kit's nfet_01v8_lvt models end at L = 20 µm, so the
+long devices are two L = 20 µm devices in series.
+
+**REFOK latched high with VDD near 0.** Below about 0.3 V no node has a logic level; REFOK switched its
+judge current off while the leakage of the PB copy pulled the sense node up. An hvt series pfet now
+limits that node's pull-up at low VDD, and a re-arm pfet discharges it into a falling supply.
+
+**Inverter leakage of 48 nA each at ff_hot.** lvt pfets of W = 1, L = 0.5 with their input 10 mV below
+VDD leaked that much at 70 C, and the reference drew 251 nA. They are now W = 0.42, L = 4.
+
+**Regular-Vt pfets in the start-up inverters stopped the start-up.** They do not conduct at low VDD: at
+ff_hot REFOK latched during power-up, and at ss_cold the kick never fired and the loop stayed off. The
+long lvt pfets above replaced them.
+
+**REFOK rose at 47 % of the current at ss_cold.** The loop switches on abruptly there while the judge
+current fed from VDD is still weak at 1 V. A 50 fF MIM on the sense node delays REFOK, which now rises
+at 0.93 V with 89 % of the settled current (tb_bmref, ss_cold).
+
+## Timing chain (por_schmitt, por_timer, por_outbuf)
+
+**Kit bins.** pfet_01v8_lvt has no L = 0.15 µm (its least length is 0.35 µm) and no bin above 8 µm, so the
+weak keeper of the timer is four L = 8 µm devices in series.
+
+**Off lvt pfets leak.** At L = 0.35 µm pfet_01v8_lvt leaks 3.4 nA/µm at tt and 278 nA/µm at ff_hot. Every
+lvt pfet that sits off has L ≥ 1 µm; the RST pull-up went from W = 4, L = 0.5 (52 nA at ff_hot) to
+W = 8, L = 1 (4.8 nA).
+
+**A VDD-gated pull-down on the re-arm gate could not re-arm a 1.0 V dip.** With `lo` held at 0 the gate
+of the draining nfet decayed as soon as the re-arm pfet turned off, and `cap` stalled near 1.0 V, above
+the timer Schmitt's upper threshold. A half latch (an inverter and a keeper) now holds the gate high.
+
+**Keeper sourced from VDD held the latch after recovery.** The gate stayed near 0.6 V at 1.8 V and the
+timer never released after a dip. The keeper's source and well are on `cap`, so it loses its supply once
+`cap` is drained.
+
+**Clean-up nfet on the re-arm gate fought the trigger.** It was removed.
+
+**The latch inverter missed the trigger at ff_hot 1.0 V and ss_cold 0.75 V.** Its nfet is now lvt,
+W = 4 µm, so it trips above the gate's floor.
+
+**0 V dip at ss_cold left 0.34 V on `cap`.** With no supply the re-arm pfets tie the gate to `cap`, so the
+draining nfet is diode-connected and stops near its threshold. It is now W = 4, L = 0.5, which with the
+keeper on `cap` leaves 44 mV (tb_rearm, ss_cold, vdip = 0).
+
+**The wide RST pfet slowed its driver.** Its 72 fF gate made the 1 µs ramp following fall to 93 % at
+ss_cold. The driver's pull-down is now an lvt nfet of W = 4 µm.
+
+**Not fixed: a 1.0 V dip at ss_cold with `lo` forced to 0 does not re-arm the timer alone.** From 1.62 V
+to 1.0 V the re-arm pfets see at most 0.62 V, about their threshold at ss 0 C. In the macro `lo` follows
+the detector, which works at 1.0 V, and the same dip re-arms (tb_rearm, ss_cold, vdip = 1.0).
+
 ## Measurements and simulation
 
 **A sample exactly at the level read as a crossing.** A synthetic waveform that starts at 0 V gave a
@@ -44,3 +97,9 @@ VDD is at or above 0.9 V, as the edge counts do.
 
 **`wrdata code_$code.txt` wrote a file named `code_`.** ngspice read the variable name as `code.txt`.
 The decks write `code_{$code}.txt`, and name columns in lower case, since wrdata keeps the case given.
+
+**A `.param` in a deck's body overrides the one given on the command line.** The block benches' body
+comes after the header and its parameters, so a swept parameter has no default in the body.
+
+**`temper` is undefined in a `.param` used inside a subcircuit's B-source.** The PTAT bench current writes
+the expression inline.
