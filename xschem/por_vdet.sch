@@ -17,7 +17,7 @@ C {devices/ipin.sym} -600 -600 0 0 {name=p9 lab=TRIM0}
 C {devices/ipin.sym} -600 -570 0 0 {name=p10 lab=REARM}
 C {devices/ipin.sym} -600 -540 0 0 {name=p11 lab=HYS}
 C {devices/opin.sym} -560 -510 0 0 {name=p12 lab=AB}
-T {NB is not used here; it stays a port of the bias bus} -640 -480 0 0 0.2 0.2 {}
+T {out cannot fall below n2: yb and outr restore its swing} -640 -480 0 0 0.2 0.2 {}
 T {diode stack} -60 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 1420 470 0 1 {name=l356 lab=hb}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l357 lab=HYS}
 C {devices/lab_pin.sym} 1420 530 0 1 {name=l358 lab=VSS}
 C {devices/lab_pin.sym} 1420 500 0 1 {name=l359 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 650 0 0 {name=IP5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 650 0 0 {name=IP5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 620 0 1 {name=l360 lab=VDD}
 C {devices/lab_pin.sym} 1380 650 0 0 {name=l361 lab=REFOK}
 C {devices/lab_pin.sym} 1420 680 0 1 {name=l362 lab=rb}
@@ -251,14 +251,14 @@ C {devices/lab_pin.sym} 1420 650 0 1 {name=l363 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 750 0 0 {name=IN5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 720 0 1 {name=l364 lab=rb}
 C {devices/lab_pin.sym} 1380 750 0 0 {name=l365 lab=REFOK}
-C {devices/lab_pin.sym} 1420 780 0 1 {name=l366 lab=VSS}
+C {devices/lab_pin.sym} 1420 780 0 1 {name=l366 lab=rs}
 C {devices/lab_pin.sym} 1420 750 0 1 {name=l367 lab=VSS}
 T {pfet_01v8 source on top: pin S at -30} 1460 -620 0 0 0.15 0.15 {}
-T {ab = !(out | !REFOK | REARM)} 1840 -680 0 0 0.3 0.3 {}
+T {ab = !(outr | !REFOK | REARM)} 1840 -680 0 0 0.3 0.3 {}
 T {lvt series pull-up: ab rises at 1.3 V at ss} 1960 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -600 0 0 {name=NP1 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -630 0 1 {name=l368 lab=VDD}
-C {devices/lab_pin.sym} 1880 -600 0 0 {name=l369 lab=out}
+C {devices/lab_pin.sym} 1880 -600 0 0 {name=l369 lab=outr}
 C {devices/lab_pin.sym} 1920 -570 0 1 {name=l370 lab=a1}
 C {devices/lab_pin.sym} 1920 -600 0 1 {name=l371 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -500 0 0 {name=NP2 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 1920 -370 0 1 {name=l378 lab=AB}
 C {devices/lab_pin.sym} 1920 -400 0 1 {name=l379 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -250 0 0 {name=NN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -280 0 1 {name=l380 lab=AB}
-C {devices/lab_pin.sym} 1880 -250 0 0 {name=l381 lab=out}
+C {devices/lab_pin.sym} 1880 -250 0 0 {name=l381 lab=outr}
 C {devices/lab_pin.sym} 1920 -220 0 1 {name=l382 lab=VSS}
 C {devices/lab_pin.sym} 1920 -250 0 1 {name=l383 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -250 0 0 {name=NN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -286,6 +286,30 @@ C {devices/lab_pin.sym} 2320 -280 0 1 {name=l388 lab=AB}
 C {devices/lab_pin.sym} 2280 -250 0 0 {name=l389 lab=REARM}
 C {devices/lab_pin.sym} 2320 -220 0 1 {name=l390 lab=VSS}
 C {devices/lab_pin.sym} 2320 -250 0 1 {name=l391 lab=VSS}
+T {comparator output restored to full swing} 1840 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 100 0 0 {name=PY L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l901 lab=out}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l902 lab=yb}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l903 lab=VDD}
+T {on once out falls to its low level near n2; L = 2 for leakage} 1960 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 250 0 0 {name=NY L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 220 0 1 {name=l904 lab=yb}
+C {devices/lab_pin.sym} 1880 250 0 0 {name=l905 lab=NB}
+C {devices/lab_pin.sym} 1920 280 0 1 {name=l906 lab=VSS}
+C {devices/lab_pin.sym} 1920 250 0 1 {name=l907 lab=VSS}
+T {NB unit copy: yb low while out is high, fast at start-up} 1960 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 100 0 0 {name=PR L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 70 0 1 {name=l908 lab=VDD}
+C {devices/lab_pin.sym} 2180 100 0 0 {name=l909 lab=yb}
+C {devices/lab_pin.sym} 2220 130 0 1 {name=l910 lab=outr}
+C {devices/lab_pin.sym} 2220 100 0 1 {name=l911 lab=VDD}
+T {lvt: outr follows VDD from 0.9 V} 2260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 250 0 0 {name=NR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 220 0 1 {name=l912 lab=outr}
+C {devices/lab_pin.sym} 2180 250 0 0 {name=l913 lab=yb}
+C {devices/lab_pin.sym} 2220 280 0 1 {name=l914 lab=VSS}
+C {devices/lab_pin.sym} 2220 250 0 1 {name=l915 lab=VSS}
 T {estimated wire load, 2 fF each internal net} 2560 -680 0 0 0.3 0.3 {}
 C {devices/capa.sym} 2600 -600 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2600 -630 0 1 {name=l392 lab=n1}
@@ -398,3 +422,18 @@ C {devices/lab_pin.sym} 2840 530 0 1 {name=l463 lab=VSS}
 C {devices/capa.sym} 2960 -600 0 0 {name=Cw37 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2960 -630 0 1 {name=l464 lab=h3}
 C {devices/lab_pin.sym} 2960 -570 0 1 {name=l465 lab=VSS}
+C {devices/capa.sym} 2960 -500 0 0 {name=Cw38 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2960 -530 0 1 {name=l996 lab=yb}
+C {devices/lab_pin.sym} 2960 -470 0 1 {name=l997 lab=VSS}
+C {devices/capa.sym} 2960 -400 0 0 {name=Cw39 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2960 -430 0 1 {name=l998 lab=outr}
+C {devices/lab_pin.sym} 2960 -370 0 1 {name=l999 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 870 0 0 {name=NS5 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 840 0 1 {name=l930 lab=rs}
+C {devices/lab_pin.sym} 1380 870 0 0 {name=l931 lab=NB}
+C {devices/lab_pin.sym} 1420 900 0 1 {name=l932 lab=VSS}
+C {devices/lab_pin.sym} 1420 870 0 1 {name=l933 lab=VSS}
+T {NB copy, 0.2 unit: rb falls after yb, so a reference that has just started cannot release ab} 1460 850 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2960 -300 0 0 {name=Cw40 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2960 -330 0 1 {name=l934 lab=rs}
+C {devices/lab_pin.sym} 2960 -270 0 1 {name=l935 lab=VSS}
