@@ -11,15 +11,15 @@ C {devices/opin.sym} -560 -780 0 0 {name=p3 lab=PB}
 C {devices/opin.sym} -560 -750 0 0 {name=p4 lab=NB}
 C {devices/opin.sym} -560 -720 0 0 {name=p5 lab=REFOK}
 T {beta multiplier: I = n Vt ln(8) / R, PTAT} -60 -880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -780 0 0 {name=M3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -780 0 0 {name=M3 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -810 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} 20 -750 0 1 {name=l2 lab=PB}
+C {devices/lab_pin.sym} 20 -750 0 1 {name=l2 lab=m3m}
 C {devices/lab_pin.sym} -20 -780 0 0 {name=l3 lab=PB}
 C {devices/lab_pin.sym} 20 -780 0 1 {name=l4 lab=VDD}
 T {pfet unit: diode, sets PB} 60 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=M4 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -640 0 0 {name=M4 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -670 0 1 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 20 -610 0 1 {name=l6 lab=NB}
+C {devices/lab_pin.sym} 20 -610 0 1 {name=l6 lab=m4m}
 C {devices/lab_pin.sym} -20 -640 0 0 {name=l7 lab=PB}
 C {devices/lab_pin.sym} 20 -640 0 1 {name=l8 lab=VDD}
 T {pfet unit: mirror into M1} 60 -660 0 0 0.2 0.2 {}
@@ -478,3 +478,14 @@ C {devices/lab_pin.sym} 2960 -70 0 1 {name=l320 lab=VSS}
 C {devices/capa.sym} 2960 0 0 0 {name=Cw45 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2960 -30 0 1 {name=l321 lab=cb}
 C {devices/lab_pin.sym} 2960 30 0 1 {name=l322 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -800 0 0 {name=M3B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -830 0 1 {name=lsM31 lab=m3m}
+C {devices/lab_pin.sym} 3380 -800 0 0 {name=lsM32 lab=PB}
+C {devices/lab_pin.sym} 3420 -770 0 1 {name=lsM33 lab=PB}
+C {devices/lab_pin.sym} 3420 -800 0 1 {name=lsM34 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -800 0 0 {name=M4B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -830 0 1 {name=lsM41 lab=m4m}
+C {devices/lab_pin.sym} 3680 -800 0 0 {name=lsM42 lab=PB}
+C {devices/lab_pin.sym} 3720 -770 0 1 {name=lsM43 lab=NB}
+C {devices/lab_pin.sym} 3720 -800 0 1 {name=lsM44 lab=VDD}
+T {lower halves of M3 and M4: 2 in series at W = 4, four times the area of one unit for matching} 3360 -900 0 0 0.2 0.2 {}

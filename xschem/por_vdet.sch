@@ -19,38 +19,38 @@ C {devices/ipin.sym} -600 -540 0 0 {name=p11 lab=HYS}
 C {devices/opin.sym} -560 -510 0 0 {name=p12 lab=AB}
 T {out cannot fall below n2: yb and outr restore its swing} -640 -480 0 0 0.2 0.2 {}
 T {diode stack} -60 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=VDD}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=n1}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VSS}
-T {weak inversion at 100 nA, 16 um2 for match} -260 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M2 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak inversion at 100 nA, 64 um2 for match} -260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M2 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l5 lab=n1}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l6 lab=n1}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l7 lab=n2}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
 T {equal to MC: 1:1 current copy} -260 -270 0 0 0.2 0.2 {}
 T {comparator} 200 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -250 0 0 {name=MC L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -250 0 0 {name=MC L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -280 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} 230 -250 0 0 {name=l10 lab=n1}
 C {devices/lab_pin.sym} 270 -220 0 1 {name=l11 lab=n2}
 C {devices/lab_pin.sym} 270 -250 0 1 {name=l12 lab=VSS}
 T {stack copy against 2 I_u} 300 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -550 0 0 {name=P1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -550 0 0 {name=P1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 270 -580 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 230 -550 0 0 {name=l14 lab=PB}
-C {devices/lab_pin.sym} 270 -520 0 1 {name=l15 lab=out}
+C {devices/lab_pin.sym} 270 -520 0 1 {name=l15 lab=p1m}
 C {devices/lab_pin.sym} 270 -550 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -550 0 0 {name=P2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -550 0 0 {name=P2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 -580 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 430 -550 0 0 {name=l18 lab=PB}
-C {devices/lab_pin.sym} 470 -520 0 1 {name=l19 lab=out}
+C {devices/lab_pin.sym} 470 -520 0 1 {name=l19 lab=p2m}
 C {devices/lab_pin.sym} 470 -550 0 1 {name=l20 lab=VDD}
 T {unit copies of the reference, drawn apart} 250 -640 0 0 0.2 0.2 {}
 T {trim string: equal 78 um units, 23 mV each} 600 -520 0 0 0.3 0.3 {}
-T {base, 8 units: sets code 7 near 1.46 V at tt} 760 -440 0 0 0.2 0.2 {}
+T {base, 11 units (8 here, 3 drawn apart)} 760 -440 0 0 0.2 0.2 {}
 T {TRIM3, 8 units} 760 200 0 0 0.2 0.2 {}
 T {TRIM2, 4 units} 760 840 0 0 0.2 0.2 {}
 T {TRIM1, 2 units} 760 1160 0 0 0.2 0.2 {}
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 700 110 0 1 {name=l119 lab=b7}
 C {devices/lab_pin.sym} 680 80 0 0 {name=l120 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=R8 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l121 lab=b7}
-C {devices/lab_pin.sym} 700 190 0 1 {name=l122 lab=t3}
+C {devices/lab_pin.sym} 700 190 0 1 {name=l122 lab=b8}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l123 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 700 240 0 0 {name=R9 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 210 0 1 {name=l124 lab=t3}
@@ -437,3 +437,27 @@ T {NB copy, 0.2 unit: rb falls after yb, so a reference that has just started ca
 C {devices/capa.sym} 2960 -300 0 0 {name=Cw40 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2960 -330 0 1 {name=l934 lab=rs}
 C {devices/lab_pin.sym} 2960 -270 0 1 {name=l935 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -600 0 0 {name=P1B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -630 0 1 {name=lsP11 lab=p1m}
+C {devices/lab_pin.sym} 3380 -600 0 0 {name=lsP12 lab=PB}
+C {devices/lab_pin.sym} 3420 -570 0 1 {name=lsP13 lab=out}
+C {devices/lab_pin.sym} 3420 -600 0 1 {name=lsP14 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -600 0 0 {name=P2B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -630 0 1 {name=lsP21 lab=p2m}
+C {devices/lab_pin.sym} 3680 -600 0 0 {name=lsP22 lab=PB}
+C {devices/lab_pin.sym} 3720 -570 0 1 {name=lsP23 lab=out}
+C {devices/lab_pin.sym} 3720 -600 0 1 {name=lsP24 lab=VDD}
+T {lower halves of P1 and P2: 2 in series at W = 4, four times the area of one unit for matching} 3360 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3400 -200 0 0 {name=R28 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3400 -230 0 1 {name=lr0a lab=b8}
+C {devices/lab_pin.sym} 3400 -170 0 1 {name=lr0b lab=b9}
+C {devices/lab_pin.sym} 3380 -200 0 0 {name=lr0c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3600 -200 0 0 {name=R29 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 -230 0 1 {name=lr1a lab=b9}
+C {devices/lab_pin.sym} 3600 -170 0 1 {name=lr1b lab=b10}
+C {devices/lab_pin.sym} 3580 -200 0 0 {name=lr1c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3800 -200 0 0 {name=R30 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3800 -230 0 1 {name=lr2a lab=b10}
+C {devices/lab_pin.sym} 3800 -170 0 1 {name=lr2b lab=t3}
+C {devices/lab_pin.sym} 3780 -200 0 0 {name=lr2c lab=VSS}
+T {base units 9 to 11: the codes centred on the spread of corners and mismatch} 3360 -300 0 0 0.2 0.2 {}

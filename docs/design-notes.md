@@ -21,6 +21,23 @@ near 1.0 to 1.2 V, where a pfet or a transmission gate has almost no overdrive. 
 below the stack, with nfet switches gated from VDD, so that every tap is below 0.5 V and each switch
 has at least 1.1 V of gate drive at the lowest supply.
 
+**The comparator output cannot fall below n2, so the NOR drew 5.3 µA at ff_hot.** The stack copy's source
+is n2, the top of the trim string, so the low level of `out` is the string voltage, 0.66 V at 1.98 V.
+The NOR's nfet on `out` sat half on against its lvt pull-ups (powerup, ff_hot, 1 ms: iq_ua = 6.1). `out` now
+drives an lvt pfet against an NB copy (node `yb`), and an inverter gives the NOR a full-swing `outr`;
+the same run then gave iq_ua = 0.77.
+
+**A restoring stage that fed the string latched "above" through REARM.** The first restoring stage put its
+nfet's source on n2, so its current raised n2 while the detector read "below" and vanished after the trip.
+That second hysteresis is not reset by REARM, so the trim search read "above" at codes whose threshold
+on a ramp was 22 mV higher. The stage now draws nothing from the string.
+
+**A glitch of `ab` during start-up on a 1 µs ramp.** REFOK rose about 60 ns after the start-up kick, while
+`yb` was still being discharged by a small NB copy, so `ab` read "above" for 80 ns at VDD = 1.22 V and
+det_early counted it (powerup, tt, 1 µs). The `yb` pull-down is now a whole NB unit, and the REFOK
+inverter's pull-down is limited by a 0.2-unit NB copy, so `rb` falls after `yb` whenever the reference
+has just started.
+
 ## Reference (por_bmref)
 
 **lvt nfets at L = 32 µm would not simulate.** The kit's nfet_01v8_lvt models end at L = 20 µm, so the
@@ -40,6 +57,12 @@ long lvt pfets above replaced them.
 **REFOK rose at 47 % of the current at ss_cold.** The loop switches on abruptly there while the judge
 current fed from VDD is still weak at 1 V. A 50 fF MIM on the sense node delays REFOK, which now rises
 at 0.93 V with 89 % of the settled current (tb_bmref, ss_cold).
+
+**The start-up kick never fired on a 1 ms ramp at ff 27 C.** The sense node r is pulled up by a PB copy
+and down by a smaller NB copy, a ratio that holds at every current, so with the loop at its leakage
+level r followed VDD and the kick stayed off until the ramp had ended (trim, ff_hot at 27 C: vrise_v
+read 1.98). A copy of the REFOK judge current now holds r low while REFOK = 0, with 5 nA that only the
+running PB copy can beat (startup, ff_hot 27 C, 1 ms: late_us = 0).
 
 ## Timing chain (por_schmitt, por_timer, por_outbuf)
 
@@ -69,6 +92,11 @@ keeper on `cap` leaves 44 mV (tb_rearm, ss_cold, vdip = 0).
 
 **The wide RST pfet slowed its driver.** Its 72 fF gate made the 1 µs ramp following fall to 93 % at
 ss_cold. The driver's pull-down is now an lvt nfet of W = 4 µm.
+
+**Release 19.9 µs after the crossing on a 10 ms ramp at ff_hot.** The crossing is taken at the threshold
+that the 1 ms ramp measures, about 7 mV above the trip on a 10 ms ramp, which takes 35 µs off the delay
+at ff_hot. The timer's charge copy went from 31 nA to 21 nA (22.8 µs at ff_hot, 10 ms; 131 µs at ss_cold,
+1 µs).
 
 **Not fixed: a 1.0 V dip at ss_cold with `lo` forced to 0 does not re-arm the timer alone.** From 1.62 V
 to 1.0 V the re-arm pfets see at most 0.62 V, about their threshold at ss 0 C. In the macro `lo` follows
