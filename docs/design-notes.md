@@ -38,6 +38,15 @@ det_early counted it (powerup, tt, 1 µs). The `yb` pull-down is now a whole NB 
 inverter's pull-down is limited by a 0.2-unit NB copy, so `rb` falls after `yb` whenever the reference
 has just started.
 
+**The highest code missed the trim reach by 70 mV at ff_hot.** In 30 mismatch samples the lowest and
+highest codes moved together (correlation 1.00) with σ of 27 and 52 mV at tt, so nearly all of the
+spread was a relative error of the stack current of about 10 %, scaled by the string. The comparator's
+PB copies and the reference's mirror pair were single W = 2, L = 8 lvt devices and the stack devices
+16 µm² each (trimreach, ff_hot: mean − 3σ = 1.405 V). The PB pairs are now two W = 4, L = 8 devices in
+series, and the stack devices W = 16, L = 4, four times the area each, which brought σ of the highest
+code to about 20 mV. The mean then sat 60 mV low against the reach, so three more base units were
+added (trimreach, ff_hot: 1.545 V; ss_cold reach down: 1.416 V).
+
 ## Reference (por_bmref)
 
 **lvt nfets at L = 32 µm would not simulate.** The kit's nfet_01v8_lvt models end at L = 20 µm, so the
@@ -95,7 +104,8 @@ ss_cold. The driver's pull-down is now an lvt nfet of W = 4 µm.
 
 **Release 19.9 µs after the crossing on a 10 ms ramp at ff_hot.** The crossing is taken at the threshold
 that the 1 ms ramp measures, about 7 mV above the trip on a 10 ms ramp, which takes 35 µs off the delay
-at ff_hot. The timer's charge copy went from 31 nA to 21 nA (22.8 µs at ff_hot, 10 ms; 131 µs at ss_cold,
+at ff_hot. The timer's charge copy went from 31 nA to 21 nA, and again to 16 nA once the larger stack
+devices of the matching fix had added latency (powerup: 30.4 µs at ff_hot, 10 ms; 166 µs at ss_cold,
 1 µs).
 
 **Not fixed: a 1.0 V dip at ss_cold with `lo` forced to 0 does not re-arm the timer alone.** From 1.62 V
