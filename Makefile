@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SIGNOFF := signoff/andonreset.toml
 
-.PHONY: netlist sim test pytest signoff corners crossings
+.PHONY: netlist sim test pytest signoff
 
 netlist: $(NETLISTS)
 
@@ -23,8 +23,3 @@ signoff: netlist
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
-
-# block benches at the crossings of the ranges, outside CI; results go to build/runs
-crossings: netlist
-	CELLS="por_bmref" RUN=startup-ss_cold-1u tools/block.sh benches/startup.sp ss_cold tramp=1u
-	CELLS="por_bmref" RUN=startup-ff_hot-10m tools/block.sh benches/startup.sp ff_hot tramp=10m

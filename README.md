@@ -79,8 +79,7 @@ agreement, the trim controller's bench and flow) and the parts not built yet are
     make test    # the Python tests, then signoff run on every configuration in signoff/
 
 `make netlist` writes the leaf netlists from the schematics into `build/xschem`. Block benches in
-`benches/blocks` run outside sign-off with `tools/block.sh DECK CORNER [TEMP] [name=value ...]`, and
-`make crossings` runs the reference's start-up at the two crossings of the ranges.
+`benches/blocks` run outside sign-off with `tools/block.sh DECK CORNER [TEMP] [name=value ...]`.
 
 ## Tools
 
