@@ -56,6 +56,11 @@ class Corner:
         return path
 
 
+def bits(code):
+    # TRIM3 first
+    return [(code >> (3 - k)) & 1 for k in range(4)]
+
+
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
@@ -85,10 +90,7 @@ def deck(corner, header, supply, code=None, rearm=None, save=("v(VDD)", "v(DET)"
     blocks = []
     if shares:
         text, blocks = top_with_ammeters()
-        path = os.path.join(corner.folder, "andonreset_shares.spice")
-        with open(path, "w") as f:
-            f.write(text)
-        lines.append(f".include {path}")
+        lines.append(f".include {write(corner, 'andonreset_shares.spice', text)}")
     else:
         lines.append(f".include {TOP}")
     lines += [
@@ -102,8 +104,7 @@ def deck(corner, header, supply, code=None, rearm=None, save=("v(VDD)", "v(DET)"
     ]
 
     # fuse ties: 1 kohm to the pin's VDD for a 1, to VSS for a 0
-    bits = [0, 0, 0, 0] if code is None else [(code >> (3 - k)) & 1 for k in range(4)]
-    for name, bit in zip(BITS, bits):
+    for name, bit in zip(BITS, bits(code or 0)):
         key = name.lower()
         lines.append(f".param {key}={bit}")
         lines.append(f"R{key}_high {name} VDD {{1k + (1 - {key}) * 1e12}}")
@@ -135,8 +136,8 @@ def tran(session, stop, step):
 
 
 def set_code(session, code):
-    for k, name in enumerate(BITS):
-        session.command(f"alterparam {name.lower()}={(code >> (3 - k)) & 1}")
+    for name, bit in zip(BITS, bits(code)):
+        session.command(f"alterparam {name.lower()}={bit}")
     session.command("reset")
 
 

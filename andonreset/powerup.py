@@ -32,7 +32,7 @@ def main():
     t = tran(session, stop, min(tramp / 20, 1e-6))
     vdd, det, rst = session.vector("vdd"), session.vector("det"), session.vector("rst")
     figures = measure.powerup(t, vdd, rst, vrise)
-    release = measure.release_time(t, vdd, rst, measure.first_crossing(t, vdd, 0.9, rising=True))
+    release = figures["release"]
     if stop < release + 1e-3:
         raise SpiceError(f"run ends {stop * 1e6:.0f} us, less than 1 ms past the release at {release * 1e6:.0f} us")
 

@@ -1,4 +1,4 @@
-* andonreset on a 1 ms ramp to 1.98 V, trim code from params trim3..trim0
+* andonreset on a 1 ms ramp to 1.98 V, trim code from param code
 * supply through its source impedance
 Vsupply supply 0 pwl(0 0 1m 1.98 1.05m 1.98)
 Rsupply supply VDD 1
