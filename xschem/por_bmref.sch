@@ -489,3 +489,9 @@ C {devices/lab_pin.sym} 3680 -800 0 0 {name=lsM42 lab=PB}
 C {devices/lab_pin.sym} 3720 -770 0 1 {name=lsM43 lab=NB}
 C {devices/lab_pin.sym} 3720 -800 0 1 {name=lsM44 lab=VDD}
 T {lower halves of M3 and M4: 2 in series at W = 4, four times the area of one unit for matching} 3360 -900 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3400 -500 0 0 {name=Cw46 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3400 -530 0 1 {name=lw1 lab=m3m}
+C {devices/lab_pin.sym} 3400 -470 0 1 {name=lw2 lab=VSS}
+C {devices/capa.sym} 3400 -400 0 0 {name=Cw47 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3400 -430 0 1 {name=lw3 lab=m4m}
+C {devices/lab_pin.sym} 3400 -370 0 1 {name=lw4 lab=VSS}

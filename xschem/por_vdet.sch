@@ -461,3 +461,18 @@ C {devices/lab_pin.sym} 3800 -230 0 1 {name=lr2a lab=b10}
 C {devices/lab_pin.sym} 3800 -170 0 1 {name=lr2b lab=t3}
 C {devices/lab_pin.sym} 3780 -200 0 0 {name=lr2c lab=VSS}
 T {base units 9 to 11: the codes centred on the spread of corners and mismatch} 3360 -300 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3080 -600 0 0 {name=Cw41 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -630 0 1 {name=lw1 lab=p1m}
+C {devices/lab_pin.sym} 3080 -570 0 1 {name=lw2 lab=VSS}
+C {devices/capa.sym} 3080 -500 0 0 {name=Cw42 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -530 0 1 {name=lw3 lab=p2m}
+C {devices/lab_pin.sym} 3080 -470 0 1 {name=lw4 lab=VSS}
+C {devices/capa.sym} 3080 -400 0 0 {name=Cw43 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -430 0 1 {name=lw5 lab=b8}
+C {devices/lab_pin.sym} 3080 -370 0 1 {name=lw6 lab=VSS}
+C {devices/capa.sym} 3080 -300 0 0 {name=Cw44 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -330 0 1 {name=lw7 lab=b9}
+C {devices/lab_pin.sym} 3080 -270 0 1 {name=lw8 lab=VSS}
+C {devices/capa.sym} 3080 -200 0 0 {name=Cw45 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -230 0 1 {name=lw9 lab=b10}
+C {devices/lab_pin.sym} 3080 -170 0 1 {name=lw10 lab=VSS}
