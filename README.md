@@ -51,16 +51,16 @@ been drawn or extracted yet, so no figure below comes from a layout.
 
 | figure | limit | tt | range over the corners | source |
 |---|---|---|---|---|
-| rising threshold, trimmed at 27 C, at 0, 27 and 70 C (V) | 1.35 to 1.60 | 1.463 | 1.425 (ss_cold, 70 C) to 1.491 | schematic |
-| trim step (mV) | ≤ 30 | 22.8 | 20.8 to 24.7 (ff_hot) | schematic |
+| rising threshold, trimmed at 27 C, at 0, 27 and 70 C (V) | 1.35 to 1.60 | 1.462 | 1.424 (ss_cold, 70 C) to 1.491 | schematic |
+| trim step (mV) | ≤ 30 | 22.8 | 20.8 to 24.8 (ff_hot) | schematic |
 | lowest code, mean + 3σ of 30 samples (V) | ≤ 1.475 | 1.355 | up to 1.416 (ss_cold) | schematic |
 | highest code, mean − 3σ of 30 samples (V) | ≥ 1.475 | 1.576 | down to 1.544 (ff_hot) | schematic |
-| hysteresis (mV) | 60 to 200 | 101.3 | 96.0 (ss_cold) to 109.3 | schematic |
+| hysteresis (mV) | 60 to 200 | 100.7 | 96.3 (ss_cold) to 109.5 | schematic |
 | RST hold from VDD = 0.9 V, 1 µs, 1 ms and 10 ms ramps (%) | ≥ 90 | 100 | down to 98.8 (ss_cold, 1 µs) | schematic |
 | RST edges on power-up | 1 | 1 | 1 | schematic |
-| release delay after the crossing (µs) | 20 to 200 | 102.9 | 30.4 (ff_hot, 10 ms) to 166.1 (ss_cold, 1 µs) | schematic |
+| release delay after the crossing (µs) | 20 to 200 | 103.2 | 29.4 (ff_hot, 10 ms) to 166.1 (ss_cold, 1 µs) | schematic |
 | dips re-asserted, RST edges with the dips | 2, 5 | 2, 5 | 2, 5 | schematic |
-| release after the 1.0 V and 0.5 V dips (µs) | 20 to 200 | 111.4, 111.1 | 74.1 (ff_hot) to 160.9 (ss_cold) | schematic |
+| release after the 1.0 V and 0.5 V dips (µs) | 20 to 200 | 111.5, 111.5 | 73.6 (ff_hot) to 160.2 (ss_cold) | schematic |
 | quiescent current at 1.8 V, 27 C (µA) | ≤ 1.0 | 0.510 | 0.778 at ff_hot (stretch limit 2.0) | schematic |
 | reference start-up after VDD = 1.2 V (µs) | ≤ 20 | 4.7 (1 µs ramp) | up to 5.0 (ss_cold, 1 µs) | schematic |
 | function on a 1 ms ramp (1 = yes) | 1 | 1 | 1 | schematic |
@@ -68,7 +68,7 @@ been drawn or extracted yet, so no figure below comes from a layout.
 | dips to 0, 0.25 and 0.75 V: re-asserts, edges (project rows) | 2, 5 | 2, 5 | 2, 5; release 74 to 166 µs | schematic |
 
 The tt column is the run at tt 27 C with a 1 ms ramp where the row has a ramp. The tighter threshold
-window of 1.45 to 1.55 V, a stretch row, is missed at 70 C (1.425 V at ss_cold), since the trimmed
+window of 1.45 to 1.55 V, a stretch row, is missed at 70 C (1.424 V at ss_cold), since the trimmed
 threshold still falls about 0.9 mV/K. Rows of the specification that have no bench yet (the model's
 agreement, the trim controller's bench and flow) and the parts not built yet are listed in
 `signoff/pending`, which CI prints.
