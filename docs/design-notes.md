@@ -141,3 +141,12 @@ comes after the header and its parameters, so a swept parameter has no default i
 
 **`temper` is undefined in a `.param` used inside a subcircuit's B-source.** The PTAT bench current writes
 the expression inline.
+
+**A block share of −2.4 pA stopped the power-up bench at ss_cold.** The share of each block came through
+the supply-current average, which refuses a negative mean to catch a reversed ammeter; a block that only
+leaks can read a few pA either way. Shares now use the signed average, and only the total supply
+current keeps the sign check.
+
+**Internal nets of the matched pairs and the added base units had no wire load.** The split pfets' mid
+nodes and the three new string nodes were drawn without the 2 fF estimate that every internal net
+carries. They were added; the whole sign-off run moved by under 4 µs in delay and 1 mV in threshold.
