@@ -1,7 +1,8 @@
 * andonreset: trimmed power-on reset and brown-out detector, 1.8 V domain
 .subckt andonreset VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 REARM DET RST
 Xbias VDD VSS PB NB REFOK por_bmref
-Xdetect VDD VSS PB NB REFOK TRIM3 TRIM2 TRIM1 TRIM0 REARM lo ab por_vdet
+Xstack VDD VSS PB NB REARM tb3 tb2 tb1 tb0 hb yb por_vstack
+Xdetect VDD VSS NB REFOK TRIM3 TRIM2 TRIM1 TRIM0 REARM lo yb ab tb3 tb2 tb1 tb0 hb por_vdet
 Xdecide VDD VSS ab lo por_schmitt
 Xtimer VDD VSS PB lo cap por_timer
 Xwait VDD VSS cap wt por_schmitt
@@ -11,6 +12,12 @@ Xdrive VDD VSS wt lo RST DET por_outbuf
 Cpb PB VSS 5f
 Cnb NB VSS 5f
 Crefok REFOK VSS 5f
+Cyb yb VSS 5f
+Ctb3 tb3 VSS 5f
+Ctb2 tb2 VSS 5f
+Ctb1 tb1 VSS 5f
+Ctb0 tb0 VSS 5f
+Chb hb VSS 5f
 Cab ab VSS 5f
 Clo lo VSS 5f
 Ccap cap VSS 5f

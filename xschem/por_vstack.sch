@@ -1,0 +1,339 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {ports} -640 -880 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -600 -840 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -600 -810 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -600 -780 0 0 {name=p3 lab=PB}
+C {devices/ipin.sym} -600 -750 0 0 {name=p4 lab=NB}
+C {devices/ipin.sym} -600 -720 0 0 {name=p5 lab=REARM}
+C {devices/ipin.sym} -600 -690 0 0 {name=p6 lab=TB3}
+C {devices/ipin.sym} -600 -660 0 0 {name=p7 lab=TB2}
+C {devices/ipin.sym} -600 -630 0 0 {name=p8 lab=TB1}
+C {devices/ipin.sym} -600 -600 0 0 {name=p9 lab=TB0}
+C {devices/ipin.sym} -600 -570 0 0 {name=p10 lab=HB}
+C {devices/opin.sym} -600 -540 0 0 {name=p11 lab=YB}
+T {diode stack} -60 -480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=VDD}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=n1}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VSS}
+T {weak inversion at 100 nA, 64 um2 for match} -260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M2 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=l5 lab=n1}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l6 lab=n1}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l7 lab=n2}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
+T {equal to MC: 1:1 current copy} -260 -270 0 0 0.2 0.2 {}
+T {comparator} 200 -680 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -250 0 0 {name=MC L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 270 -280 0 1 {name=l9 lab=out}
+C {devices/lab_pin.sym} 230 -250 0 0 {name=l10 lab=n1}
+C {devices/lab_pin.sym} 270 -220 0 1 {name=l11 lab=n2}
+C {devices/lab_pin.sym} 270 -250 0 1 {name=l12 lab=VSS}
+T {stack copy against 2 I_u} 300 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -550 0 0 {name=P1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 -580 0 1 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} 230 -550 0 0 {name=l14 lab=PB}
+C {devices/lab_pin.sym} 270 -520 0 1 {name=l15 lab=p1m}
+C {devices/lab_pin.sym} 270 -550 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -550 0 0 {name=P2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 -580 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} 430 -550 0 0 {name=l18 lab=PB}
+C {devices/lab_pin.sym} 470 -520 0 1 {name=l19 lab=p2m}
+C {devices/lab_pin.sym} 470 -550 0 1 {name=l20 lab=VDD}
+T {unit copies of the reference, drawn apart} 250 -640 0 0 0.2 0.2 {}
+T {trim string: equal 78 um units, 23 mV each} 600 -520 0 0 0.3 0.3 {}
+T {base, 11 units (8 here, 3 drawn apart)} 760 -440 0 0 0.2 0.2 {}
+T {TRIM3, 8 units} 760 200 0 0 0.2 0.2 {}
+T {TRIM2, 4 units} 760 840 0 0 0.2 0.2 {}
+T {TRIM1, 2 units} 760 1160 0 0 0.2 0.2 {}
+T {TRIM0, 1 unit} 760 1320 0 0 0.2 0.2 {}
+T {hysteresis, 4 units: 94 mV} 760 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -400 0 0 {name=R1 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -430 0 1 {name=l100 lab=n2}
+C {devices/lab_pin.sym} 700 -370 0 1 {name=l101 lab=b1}
+C {devices/lab_pin.sym} 680 -400 0 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -320 0 0 {name=R2 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -350 0 1 {name=l103 lab=b1}
+C {devices/lab_pin.sym} 700 -290 0 1 {name=l104 lab=b2}
+C {devices/lab_pin.sym} 680 -320 0 0 {name=l105 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -240 0 0 {name=R3 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -270 0 1 {name=l106 lab=b2}
+C {devices/lab_pin.sym} 700 -210 0 1 {name=l107 lab=b3}
+C {devices/lab_pin.sym} 680 -240 0 0 {name=l108 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -160 0 0 {name=R4 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -190 0 1 {name=l109 lab=b3}
+C {devices/lab_pin.sym} 700 -130 0 1 {name=l110 lab=b4}
+C {devices/lab_pin.sym} 680 -160 0 0 {name=l111 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R5 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -110 0 1 {name=l112 lab=b4}
+C {devices/lab_pin.sym} 700 -50 0 1 {name=l113 lab=b5}
+C {devices/lab_pin.sym} 680 -80 0 0 {name=l114 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R6 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 -30 0 1 {name=l115 lab=b5}
+C {devices/lab_pin.sym} 700 30 0 1 {name=l116 lab=b6}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l117 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 80 0 0 {name=R7 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 50 0 1 {name=l118 lab=b6}
+C {devices/lab_pin.sym} 700 110 0 1 {name=l119 lab=b7}
+C {devices/lab_pin.sym} 680 80 0 0 {name=l120 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=R8 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 130 0 1 {name=l121 lab=b7}
+C {devices/lab_pin.sym} 700 190 0 1 {name=l122 lab=b8}
+C {devices/lab_pin.sym} 680 160 0 0 {name=l123 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 240 0 0 {name=R9 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 210 0 1 {name=l124 lab=t3}
+C {devices/lab_pin.sym} 700 270 0 1 {name=l125 lab=c1}
+C {devices/lab_pin.sym} 680 240 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=R10 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 290 0 1 {name=l127 lab=c1}
+C {devices/lab_pin.sym} 700 350 0 1 {name=l128 lab=c2}
+C {devices/lab_pin.sym} 680 320 0 0 {name=l129 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R11 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 370 0 1 {name=l130 lab=c2}
+C {devices/lab_pin.sym} 700 430 0 1 {name=l131 lab=c3}
+C {devices/lab_pin.sym} 680 400 0 0 {name=l132 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 480 0 0 {name=R12 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 450 0 1 {name=l133 lab=c3}
+C {devices/lab_pin.sym} 700 510 0 1 {name=l134 lab=c4}
+C {devices/lab_pin.sym} 680 480 0 0 {name=l135 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 560 0 0 {name=R13 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 530 0 1 {name=l136 lab=c4}
+C {devices/lab_pin.sym} 700 590 0 1 {name=l137 lab=c5}
+C {devices/lab_pin.sym} 680 560 0 0 {name=l138 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=R14 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 610 0 1 {name=l139 lab=c5}
+C {devices/lab_pin.sym} 700 670 0 1 {name=l140 lab=c6}
+C {devices/lab_pin.sym} 680 640 0 0 {name=l141 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 720 0 0 {name=R15 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 690 0 1 {name=l142 lab=c6}
+C {devices/lab_pin.sym} 700 750 0 1 {name=l143 lab=c7}
+C {devices/lab_pin.sym} 680 720 0 0 {name=l144 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R16 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 770 0 1 {name=l145 lab=c7}
+C {devices/lab_pin.sym} 700 830 0 1 {name=l146 lab=t2}
+C {devices/lab_pin.sym} 680 800 0 0 {name=l147 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 880 0 0 {name=R17 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 850 0 1 {name=l148 lab=t2}
+C {devices/lab_pin.sym} 700 910 0 1 {name=l149 lab=d1}
+C {devices/lab_pin.sym} 680 880 0 0 {name=l150 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 960 0 0 {name=R18 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 930 0 1 {name=l151 lab=d1}
+C {devices/lab_pin.sym} 700 990 0 1 {name=l152 lab=d2}
+C {devices/lab_pin.sym} 680 960 0 0 {name=l153 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1040 0 0 {name=R19 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1010 0 1 {name=l154 lab=d2}
+C {devices/lab_pin.sym} 700 1070 0 1 {name=l155 lab=d3}
+C {devices/lab_pin.sym} 680 1040 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1120 0 0 {name=R20 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1090 0 1 {name=l157 lab=d3}
+C {devices/lab_pin.sym} 700 1150 0 1 {name=l158 lab=t1}
+C {devices/lab_pin.sym} 680 1120 0 0 {name=l159 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1200 0 0 {name=R21 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1170 0 1 {name=l160 lab=t1}
+C {devices/lab_pin.sym} 700 1230 0 1 {name=l161 lab=e1}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l162 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1280 0 0 {name=R22 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1250 0 1 {name=l163 lab=e1}
+C {devices/lab_pin.sym} 700 1310 0 1 {name=l164 lab=t0}
+C {devices/lab_pin.sym} 680 1280 0 0 {name=l165 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1360 0 0 {name=R23 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1330 0 1 {name=l166 lab=t0}
+C {devices/lab_pin.sym} 700 1390 0 1 {name=l167 lab=th}
+C {devices/lab_pin.sym} 680 1360 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1440 0 0 {name=R24 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1410 0 1 {name=l169 lab=th}
+C {devices/lab_pin.sym} 700 1470 0 1 {name=l170 lab=h1}
+C {devices/lab_pin.sym} 680 1440 0 0 {name=l171 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1520 0 0 {name=R25 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1490 0 1 {name=l172 lab=h1}
+C {devices/lab_pin.sym} 700 1550 0 1 {name=l173 lab=h2}
+C {devices/lab_pin.sym} 680 1520 0 0 {name=l174 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1600 0 0 {name=R26 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1570 0 1 {name=l175 lab=h2}
+C {devices/lab_pin.sym} 700 1630 0 1 {name=l176 lab=h3}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l177 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 700 1680 0 0 {name=R27 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1650 0 1 {name=l178 lab=h3}
+C {devices/lab_pin.sym} 700 1710 0 1 {name=l179 lab=VSS}
+C {devices/lab_pin.sym} 680 1680 0 0 {name=l180 lab=VSS}
+T {segment switches, gated from VDD: taps below 0.5 V} 960 -160 0 0 0.3 0.3 {}
+T {R_on 0.7 kohm at ss 0 C, 1 % of a unit} 1060 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=S3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=l300 lab=t3}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=l301 lab=TB3}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=l302 lab=t2}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=l303 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=S2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l304 lab=t2}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l305 lab=TB2}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l306 lab=t1}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l307 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=S1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l308 lab=t1}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l309 lab=TB1}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l310 lab=t0}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l311 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=S0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l312 lab=t0}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l313 lab=TB0}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l314 lab=th}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l315 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=SH L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 270 0 1 {name=l316 lab=th}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l317 lab=HB}
+C {devices/lab_pin.sym} 1020 330 0 1 {name=l318 lab=VSS}
+C {devices/lab_pin.sym} 1020 300 0 1 {name=l319 lab=VSS}
+T {hysteresis switch: closed once released} 1060 320 0 0 0.2 0.2 {}
+T {first restore stage: out cannot fall below n2, YB swings full} 1840 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 100 0 0 {name=PY L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 70 0 1 {name=l900 lab=VDD}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l901 lab=out}
+C {devices/lab_pin.sym} 1920 130 0 1 {name=l902 lab=YB}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=l903 lab=VDD}
+T {on once out falls to its low level near n2; L = 2 for leakage} 1960 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 250 0 0 {name=NY L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 220 0 1 {name=l904 lab=YB}
+C {devices/lab_pin.sym} 1880 250 0 0 {name=l905 lab=NB}
+C {devices/lab_pin.sym} 1920 280 0 1 {name=l906 lab=VSS}
+C {devices/lab_pin.sym} 1920 250 0 1 {name=l907 lab=VSS}
+T {NB unit copy: yb low while out is high, fast at start-up} 1960 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -600 0 0 {name=P1B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -630 0 1 {name=lsP11 lab=p1m}
+C {devices/lab_pin.sym} 3380 -600 0 0 {name=lsP12 lab=PB}
+C {devices/lab_pin.sym} 3420 -570 0 1 {name=lsP13 lab=out}
+C {devices/lab_pin.sym} 3420 -600 0 1 {name=lsP14 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -600 0 0 {name=P2B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -630 0 1 {name=lsP21 lab=p2m}
+C {devices/lab_pin.sym} 3680 -600 0 0 {name=lsP22 lab=PB}
+C {devices/lab_pin.sym} 3720 -570 0 1 {name=lsP23 lab=out}
+C {devices/lab_pin.sym} 3720 -600 0 1 {name=lsP24 lab=VDD}
+T {lower halves of P1 and P2: 2 in series at W = 4, four times the area of one unit for matching} 3360 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3400 -200 0 0 {name=R28 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3400 -230 0 1 {name=lr0a lab=b8}
+C {devices/lab_pin.sym} 3400 -170 0 1 {name=lr0b lab=b9}
+C {devices/lab_pin.sym} 3380 -200 0 0 {name=lr0c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3600 -200 0 0 {name=R29 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 -230 0 1 {name=lr1a lab=b9}
+C {devices/lab_pin.sym} 3600 -170 0 1 {name=lr1b lab=b10}
+C {devices/lab_pin.sym} 3580 -200 0 0 {name=lr1c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3800 -200 0 0 {name=R30 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3800 -230 0 1 {name=lr2a lab=b10}
+C {devices/lab_pin.sym} 3800 -170 0 1 {name=lr2b lab=t3}
+C {devices/lab_pin.sym} 3780 -200 0 0 {name=lr2c lab=VSS}
+T {base units 9 to 11: the codes centred on the spread of corners and mismatch} 3360 -300 0 0 0.2 0.2 {}
+T {REARM: the stack copy off, out pulled to "below"} -60 -120 0 0 0.3 0.3 {}
+T {gate below its source when idle: no leakage onto the stack} -60 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MR L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=lmr1 lab=n1}
+C {devices/lab_pin.sym} -20 -20 0 0 {name=lmr2 lab=REARM}
+C {devices/lab_pin.sym} 20 10 0 1 {name=lmr3 lab=n2}
+C {devices/lab_pin.sym} 20 -20 0 1 {name=lmr4 lab=VSS}
+T {estimated wire load, 2 fF each internal net} 2560 -680 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2600 -600 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 -630 0 1 {name=l392 lab=n1}
+C {devices/lab_pin.sym} 2600 -570 0 1 {name=l393 lab=VSS}
+C {devices/capa.sym} 2600 -500 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 -530 0 1 {name=l394 lab=n2}
+C {devices/lab_pin.sym} 2600 -470 0 1 {name=l395 lab=VSS}
+C {devices/capa.sym} 2600 -400 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 -430 0 1 {name=l396 lab=out}
+C {devices/lab_pin.sym} 2600 -370 0 1 {name=l397 lab=VSS}
+C {devices/capa.sym} 2600 -300 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 -330 0 1 {name=l398 lab=t3}
+C {devices/lab_pin.sym} 2600 -270 0 1 {name=l399 lab=VSS}
+C {devices/capa.sym} 2600 -200 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 -230 0 1 {name=l400 lab=t2}
+C {devices/lab_pin.sym} 2600 -170 0 1 {name=l401 lab=VSS}
+C {devices/capa.sym} 2600 -100 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 -130 0 1 {name=l402 lab=t1}
+C {devices/lab_pin.sym} 2600 -70 0 1 {name=l403 lab=VSS}
+C {devices/capa.sym} 2600 0 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 -30 0 1 {name=l404 lab=t0}
+C {devices/lab_pin.sym} 2600 30 0 1 {name=l405 lab=VSS}
+C {devices/capa.sym} 2600 100 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2600 70 0 1 {name=l406 lab=th}
+C {devices/lab_pin.sym} 2600 130 0 1 {name=l407 lab=VSS}
+C {devices/capa.sym} 2720 -200 0 0 {name=Cw17 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 -230 0 1 {name=l424 lab=b1}
+C {devices/lab_pin.sym} 2720 -170 0 1 {name=l425 lab=VSS}
+C {devices/capa.sym} 2720 -100 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 -130 0 1 {name=l426 lab=b2}
+C {devices/lab_pin.sym} 2720 -70 0 1 {name=l427 lab=VSS}
+C {devices/capa.sym} 2720 0 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 -30 0 1 {name=l428 lab=b3}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l429 lab=VSS}
+C {devices/capa.sym} 2720 100 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 70 0 1 {name=l430 lab=b4}
+C {devices/lab_pin.sym} 2720 130 0 1 {name=l431 lab=VSS}
+C {devices/capa.sym} 2720 200 0 0 {name=Cw21 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 170 0 1 {name=l432 lab=b5}
+C {devices/lab_pin.sym} 2720 230 0 1 {name=l433 lab=VSS}
+C {devices/capa.sym} 2720 300 0 0 {name=Cw22 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 270 0 1 {name=l434 lab=b6}
+C {devices/lab_pin.sym} 2720 330 0 1 {name=l435 lab=VSS}
+C {devices/capa.sym} 2720 400 0 0 {name=Cw23 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 370 0 1 {name=l436 lab=b7}
+C {devices/lab_pin.sym} 2720 430 0 1 {name=l437 lab=VSS}
+C {devices/capa.sym} 2720 500 0 0 {name=Cw24 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2720 470 0 1 {name=l438 lab=c1}
+C {devices/lab_pin.sym} 2720 530 0 1 {name=l439 lab=VSS}
+C {devices/capa.sym} 2840 -600 0 0 {name=Cw25 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 -630 0 1 {name=l440 lab=c2}
+C {devices/lab_pin.sym} 2840 -570 0 1 {name=l441 lab=VSS}
+C {devices/capa.sym} 2840 -500 0 0 {name=Cw26 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 -530 0 1 {name=l442 lab=c3}
+C {devices/lab_pin.sym} 2840 -470 0 1 {name=l443 lab=VSS}
+C {devices/capa.sym} 2840 -400 0 0 {name=Cw27 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 -430 0 1 {name=l444 lab=c4}
+C {devices/lab_pin.sym} 2840 -370 0 1 {name=l445 lab=VSS}
+C {devices/capa.sym} 2840 -300 0 0 {name=Cw28 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 -330 0 1 {name=l446 lab=c5}
+C {devices/lab_pin.sym} 2840 -270 0 1 {name=l447 lab=VSS}
+C {devices/capa.sym} 2840 -200 0 0 {name=Cw29 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 -230 0 1 {name=l448 lab=c6}
+C {devices/lab_pin.sym} 2840 -170 0 1 {name=l449 lab=VSS}
+C {devices/capa.sym} 2840 -100 0 0 {name=Cw30 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 -130 0 1 {name=l450 lab=c7}
+C {devices/lab_pin.sym} 2840 -70 0 1 {name=l451 lab=VSS}
+C {devices/capa.sym} 2840 0 0 0 {name=Cw31 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 -30 0 1 {name=l452 lab=d1}
+C {devices/lab_pin.sym} 2840 30 0 1 {name=l453 lab=VSS}
+C {devices/capa.sym} 2840 100 0 0 {name=Cw32 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 70 0 1 {name=l454 lab=d2}
+C {devices/lab_pin.sym} 2840 130 0 1 {name=l455 lab=VSS}
+C {devices/capa.sym} 2840 200 0 0 {name=Cw33 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 170 0 1 {name=l456 lab=d3}
+C {devices/lab_pin.sym} 2840 230 0 1 {name=l457 lab=VSS}
+C {devices/capa.sym} 2840 300 0 0 {name=Cw34 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 270 0 1 {name=l458 lab=e1}
+C {devices/lab_pin.sym} 2840 330 0 1 {name=l459 lab=VSS}
+C {devices/capa.sym} 2840 400 0 0 {name=Cw35 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 370 0 1 {name=l460 lab=h1}
+C {devices/lab_pin.sym} 2840 430 0 1 {name=l461 lab=VSS}
+C {devices/capa.sym} 2840 500 0 0 {name=Cw36 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2840 470 0 1 {name=l462 lab=h2}
+C {devices/lab_pin.sym} 2840 530 0 1 {name=l463 lab=VSS}
+C {devices/capa.sym} 2960 -600 0 0 {name=Cw37 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2960 -630 0 1 {name=l464 lab=h3}
+C {devices/lab_pin.sym} 2960 -570 0 1 {name=l465 lab=VSS}
+C {devices/capa.sym} 3080 -600 0 0 {name=Cw41 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -630 0 1 {name=lw1 lab=p1m}
+C {devices/lab_pin.sym} 3080 -570 0 1 {name=lw2 lab=VSS}
+C {devices/capa.sym} 3080 -500 0 0 {name=Cw42 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -530 0 1 {name=lw3 lab=p2m}
+C {devices/lab_pin.sym} 3080 -470 0 1 {name=lw4 lab=VSS}
+C {devices/capa.sym} 3080 -400 0 0 {name=Cw43 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -430 0 1 {name=lw5 lab=b8}
+C {devices/lab_pin.sym} 3080 -370 0 1 {name=lw6 lab=VSS}
+C {devices/capa.sym} 3080 -300 0 0 {name=Cw44 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -330 0 1 {name=lw7 lab=b9}
+C {devices/lab_pin.sym} 3080 -270 0 1 {name=lw8 lab=VSS}
+C {devices/capa.sym} 3080 -200 0 0 {name=Cw45 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -230 0 1 {name=lw9 lab=b10}
+C {devices/lab_pin.sym} 3080 -170 0 1 {name=lw10 lab=VSS}
