@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
 T {equal to MC: 1:1 current copy} -260 -270 0 0 0.2 0.2 {}
 T {comparator} 200 -680 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -250 0 0 {name=MC L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 -280 0 1 {name=l9 lab=out}
+C {devices/lab_pin.sym} 270 -280 0 1 {name=l9 lab=outc}
 C {devices/lab_pin.sym} 230 -250 0 0 {name=l10 lab=n1}
 C {devices/lab_pin.sym} 270 -220 0 1 {name=l11 lab=n2}
 C {devices/lab_pin.sym} 270 -250 0 1 {name=l12 lab=VSS}
@@ -337,3 +337,12 @@ C {devices/lab_pin.sym} 3080 -270 0 1 {name=lw8 lab=VSS}
 C {devices/capa.sym} 3080 -200 0 0 {name=Cw45 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 3080 -230 0 1 {name=lw9 lab=b10}
 C {devices/lab_pin.sym} 3080 -170 0 1 {name=lw10 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=MCC L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 270 -430 0 1 {name=lcc1 lab=out}
+C {devices/lab_pin.sym} 230 -400 0 0 {name=lcc2 lab=VDD}
+C {devices/lab_pin.sym} 270 -370 0 1 {name=lcc3 lab=outc}
+C {devices/lab_pin.sym} 270 -400 0 1 {name=lcc4 lab=VSS}
+T {cascode: MC's drain off out, 20 to 9 fF} 300 -420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3080 -100 0 0 {name=Cw46 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3080 -130 0 1 {name=lw11 lab=outc}
+C {devices/lab_pin.sym} 3080 -70 0 1 {name=lw12 lab=VSS}
