@@ -15,10 +15,14 @@ SEARCH_TEMP = 27
 RAMP_TOP = 1.98
 RAMP_TIME = 1e-3
 
-# tester trial: supply up in 10 us, REARM high until 40 us, DET read 50 us later
-TRIAL_RISE = 10e-6
-TRIAL_REARM = 40e-6
-TRIAL_READ = 90e-6
+# tester: VDD up to 1.475 V and held; per trial TRIM set, REARM pulsed, DET read 40 us after REARM falls
+SEARCH_RAMP = 200e-6
+SEARCH_SETTLE = 300e-6
+TRIM_TO_REARM = 1e-6
+REARM_WIDTH = 10e-6
+READ_WAIT = 40e-6
+TRIAL_GAP = 1e-6
+SEARCH_STEP = 0.2e-6
 EDGE = 100e-9
 
 BITS = ("TRIM3", "TRIM2", "TRIM1", "TRIM0")
@@ -135,30 +139,90 @@ def tran(session, stop, step):
     return t
 
 
-def set_code(session, code):
+def set_ties(session, code):
+    # the fuse ties of a held supply: 1 kohm to VDD for a 1, to VSS for a 0
     for name, bit in zip(BITS, bits(code)):
-        session.command(f"alterparam {name.lower()}={bit}")
-    session.command("reset")
+        key = name.lower()
+        session.command(f"alter r{key}_high = {1e3 + (1 - bit) * 1e12:g}")
+        session.command(f"alter r{key}_low = {1e3 + bit * 1e12:g}")
 
 
-def search(session, corner):
-    # the production search at 1.475 V and 27 C, one transient a trial
-    supply = [(0, 0), (TRIAL_RISE, SEARCH_VDD), (TRIAL_READ, SEARCH_VDD)]
-    rearm = [(0, 0), (TRIAL_RISE, SEARCH_VDD), (TRIAL_REARM, SEARCH_VDD), (TRIAL_REARM + EDGE, 0)]
-    text, _ = deck(corner, corner.header_at(SEARCH_TEMP), supply, code=0, rearm=rearm)
-    session.load(write(corner, "search.sp", text))
-    trials = []
+def trial_times(widths, start):
+    # (set, rise, fall, read) of each trial, back to back
+    slots = []
+    t = start
+    for width in widths:
+        if not width > 0:
+            raise SpiceError(f"REARM width {width} is not positive")
+        rise = t + TRIM_TO_REARM
+        fall = rise + width
+        read = fall + READ_WAIT
+        slots.append((t, rise, fall, read))
+        t = read + TRIAL_GAP
+    return slots
 
-    def trial(code):
-        set_code(session, code)
-        t = tran(session, TRIAL_READ, 0.2e-6)
-        vdd, det = session.vector("vdd"), session.vector("det")
-        above = bool(det[-1] > vdd[-1] / 2)
-        trials.append((code, above))
+
+def rearm_wave(slots, level):
+    points = [(0, 0)]
+    for _, rise, fall, _ in slots:
+        points += [(rise, 0), (rise + EDGE, level), (fall, level), (fall + EDGE, 0)]
+    return points
+
+
+class HeldSupply:
+    """the tester's sequence on one loaded deck: VDD held at 1.475 V, TRIM changed between trials"""
+
+    def __init__(self, session, corner, widths):
+        self.slots = trial_times(widths, SEARCH_RAMP + SEARCH_SETTLE)
+        self.stop = self.slots[-1][3] + TRIAL_GAP
+        supply = [(0, 0), (SEARCH_RAMP, SEARCH_VDD), (self.stop, SEARCH_VDD)]
+        text, _ = deck(corner, corner.header_at(SEARCH_TEMP), supply, code=0,
+                       rearm=rearm_wave(self.slots, SEARCH_VDD))
+        session.load(write(corner, "search.sp", text))
+        self.session = session
+        self.widths = list(widths)
+        self.trials = []
+        self.running = False
+
+    def _run_to(self, time):
+        session = self.session
+        session.command("delete all")
+        session.command(f"stop when time > {time:.9g}")
+        if self.running:
+            session.command("resume")
+        else:
+            session.command("destroy all")
+            session.command(f"tran {SEARCH_STEP:g} {self.stop:.9g} 0 {SEARCH_STEP:g}")
+            self.running = True
+        reached = session.vector("time")[-1]
+        if reached < time:
+            raise SpiceError(f"held-supply run paused at {reached}, before {time}")
+
+    def trial(self, code):
+        if len(self.trials) == len(self.slots):
+            raise SpiceError(f"all {len(self.slots)} trial slots are used")
+        if not 0 <= code <= 15:
+            raise SpiceError(f"code {code} is outside 0 to 15")
+        start, _, _, read = self.slots[len(self.trials)]
+        self._run_to(start)
+        set_ties(self.session, code)
+        self._run_to(read)
+        vdd, det = self.session.vector("vdd")[-1], self.session.vector("det")[-1]
+        above = bool(det > vdd / 2)
+        self.trials.append((code, self.widths[len(self.trials)], above))
         return above
 
-    code = sar(trial)
-    return code, trials
+    def finish(self):
+        self.session.command("delete all")
+        self.session.command("resume")
+        if self.session.vector("time")[-1] < self.stop * 0.999:
+            raise SpiceError("held-supply run did not reach its end")
+
+
+def search(session, corner, extra=()):
+    # the production search: one ramp to 1.475 V at 27 C, four trials with a 10 us REARM
+    held = HeldSupply(session, corner, [REARM_WIDTH] * 4 + list(extra))
+    return sar(held.trial), held
 
 
 def threshold_run(session, corner, code):
@@ -176,9 +240,10 @@ def threshold_run(session, corner, code):
 
 def trimmed(corner):
     session = Session()
-    code, trials = search(session, corner)
+    code, held = search(session, corner)
+    held.finish()
     vrise, vfall = threshold_run(session, corner, code)
-    return session, code, trials, vrise, vfall
+    return session, code, held.trials, vrise, vfall
 
 
 def show(name, value):
