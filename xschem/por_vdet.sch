@@ -102,11 +102,12 @@ C {devices/lab_pin.sym} 1920 -430 0 1 {name=l376 lab=a2}
 C {devices/lab_pin.sym} 1880 -400 0 0 {name=l377 lab=REARM}
 C {devices/lab_pin.sym} 1920 -370 0 1 {name=l378 lab=AB}
 C {devices/lab_pin.sym} 1920 -400 0 1 {name=l379 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -250 0 0 {name=NN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -250 0 0 {name=NN1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -280 0 1 {name=l380 lab=AB}
 C {devices/lab_pin.sym} 1880 -250 0 0 {name=l381 lab=outr}
 C {devices/lab_pin.sym} 1920 -220 0 1 {name=l382 lab=VSS}
 C {devices/lab_pin.sym} 1920 -250 0 1 {name=l383 lab=VSS}
+T {lvt, L = 1: 0.1 uA at VDD = 0.5 V, ss 0 C; ab falls in the dip} 1840 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -250 0 0 {name=NN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 -280 0 1 {name=l384 lab=AB}
 C {devices/lab_pin.sym} 2080 -250 0 0 {name=l385 lab=rb}

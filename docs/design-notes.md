@@ -112,6 +112,33 @@ devices of the matching fix had added latency (powerup: 30.4 µs at ff_hot, 10 m
 to 1.0 V the re-arm pfets see at most 0.62 V, about their threshold at ss 0 C. In the macro `lo` follows
 the detector, which works at 1.0 V, and the same dip re-arms (tb_rearm, ss_cold, vdip = 1.0).
 
+## Fail-safe 5: `lo` in the 0.5 V dip
+
+**`lo` stayed at 0 through the 0.5 V dip at ss_cold.** At the end of the dip `lo` read 0.067 V (dips,
+ss_cold: lo_0v5_v = 0.067; 0.50 at tt), so DET showed "above" through the dip and the hysteresis segment
+stayed shorted; RST was right only because `cap` re-arms on its own. `outr` reached VDD 3 µs into the
+dip, but the NOR's nfet on `outr` (nfet_01v8, W = 0.42, L = 0.15) passes 0.23 nA at 0.5 V, ss 0 C (device
+currents here from single-device operating points), so `ab` fell only to 0.18 V in the 60 µs and `lo`
+read 0.05 V (tb_dip05, ss_cold, code 6). REFOK stayed at VDD through the dip, so `rb` gave no second
+path. That nfet is now nfet_01v8_lvt, W = 1, L = 1 (0.1 µA at 0.5 V, ss 0 C; 15 pA off at 1.98 V,
+ff_hot): `ab` is below 50 mV 3 µs into the dip and `lo` at VDD 4 µs into it (tb_dip05). dips: lo_0v5_v =
+0.4999 at ss_cold, 0.4999 at tt, 0.5005 at ff_hot, with the same edges and the delays within 0.3 µs of
+the old ones; powerup, tt, 1 ms: iq_ua = 0.510 as before; det_early = 0 (powerup: tt and ff_hot at 1 ms,
+ff_hot at 10 ms, ss_cold at 1 µs).
+
+**The decide Schmitt's inner pfet node left below VSS.** With the benches' 0.5 µs step, node `p` (between
+the two lvt pfets) reads −1.5 V after the release, as `lo` falls, and −1.2 V in the dip; with a 5 ns
+step it stays at 0.68 V after the release and is pulled to −0.14 V by the dip (tb_dip05, ss_cold, a
+copy at 5 ns). Only the upper pfet, gated by `ab`, brings `p` back, so with `ab` held at 0.18 V `lo`
+rose only near the end of the dip. With `ab` at 0 that pfet passes 66 nA at 0.5 V, ss 0 C, and `p` is
+back above VSS within 1 µs at either step. por_schmitt is unchanged.
+
+**Not fixed: `lo` does not re-arm in a 0.25 V dip.** lo_low_v = −0.026 V (deepdip, ss_cold, vdip = 0.25),
+the same before and after the change above: at 0.25 V the restore inverter's lvt pull-up cannot lift
+`outr` (0.03 V at the end of the dip, tb_dip05, ss_cold, vdip = 0.25), so `ab` stays at VDD. RST is
+right through `cap`: deepdip, ss_cold, vdip = 0.25: reasserts 2, rst_edges 5, delay_low_us 165.7;
+vdip = 0: 2, 5, 166.1.
+
 ## Measurements and simulation
 
 **A sample exactly at the level read as a crossing.** A synthetic waveform that starts at 0 V gave a
