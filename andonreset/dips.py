@@ -24,15 +24,15 @@ def main():
     # the second dip's depth; its figures are named for 0.5 V only at 0.5 V
     level = float(corner.param("vdip", SECOND))
     suffix = "0v5" if level == SECOND else "low"
-    session, code, _, vrise, _ = trimmed(corner)
+    session, code, _, vrise, vfall = trimmed(corner)
 
     supply = [(0, 0), (POWERUP, corner.vdd)] + dip(DIP1, FIRST, corner.vdd) + dip(DIP2, level, corner.vdd)
     supply.append((STOP, corner.vdd))
     text, _ = deck(corner, corner.header, supply, code=code,
-                   save=("v(VDD)", "v(RST)", "v(xmacro.cap)", "v(xmacro.lo)"))
+                   save=("v(VDD)", "v(DET)", "v(RST)", "v(xmacro.cap)", "v(xmacro.lo)"))
     session.load(write(corner, "dips.sp", text))
     t = tran(session, STOP, 0.5e-6)
-    vdd, rst = session.vector("vdd"), session.vector("rst")
+    vdd, det, rst = session.vector("vdd"), session.vector("det"), session.vector("rst")
     cap, lo = session.vector("xmacro.cap"), session.vector("xmacro.lo")
     session.close()
     figures = measure.dips(t, vdd, rst, vrise, DIP1, DIP2, missing_release="fail")
@@ -52,6 +52,7 @@ def main():
     show(f"delay_{suffix}_us", figures["delay_0v5_us"])
     show(f"cap_{suffix}_v", float(np.interp(end, t, cap)))
     show(f"lo_{suffix}_v", float(np.interp(end, t, lo)))
+    show("det_early", measure.det_early(t, vdd, det, vfall))
 
 
 if __name__ == "__main__":

@@ -6,28 +6,24 @@ Vsupply supply 0 pwl(0 0 {tramp} {vdd})
 Rsupply supply VDD 1
 Cdecouple VDD 0 100n
 
-X1 VDD 0 PB NB REFOK por_bmref
+* the whole macro, so that PB, NB and REFOK carry their own loads
+.include $ROOT/spice/andonreset.spice
+Xmacro VDD 0 TRIM3 TRIM2 TRIM1 TRIM0 REARM DET RST andonreset
+Crst RST 0 1p
+Cdet DET 0 50f
+Rtrim3 TRIM3 VDD 1k
+Rtrim2 TRIM2 0 1k
+Rtrim1 TRIM1 0 1k
+Rtrim0 TRIM0 0 1k
+Rrearm REARM 0 1k
 
-* three unit copies into diode loads, the first one measured
-XU1 U1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* one unit copy of the reference into a diode load, measured
+XU1 U1 xmacro.pb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 Vunit U1 L1 0
 XL1 L1 L1 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XU2 L2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XL2 L2 L2 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XU3 L3 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XL3 L3 L3 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-
-* top-level wire load
-Cpb PB 0 5f
-Cnb NB 0 5f
-Crefok REFOK 0 5f
-
-* refok into an inverter
-XIP REFOKB REFOK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XIN REFOKB REFOK 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
 .tran 20n {tramp+200u}
-.save v(VDD) i(Vunit) v(REFOK)
+.save v(VDD) i(Vunit)
 .control
 run
 
@@ -38,14 +34,17 @@ let outside = abs(unit - settled) gt (0.1 * abs(settled))
 let above = v(VDD) gt 1.2
 let tcross = vecmin(time + (1 - above) * 1)
 let tlast = vecmax(time * outside)
+* a reference that never starts, or a supply that never passes 1.2 V, reads as late as the whole run
+let late = (time[length(time)-1] - 0) * 1e6
 if (settled gt 1e-9) & (tcross lt 0.5)
   let late = (tlast - tcross) * 1e6
   if late lt 0
     let late = 0
   end
-  echo "late_us = $&late"
-  let settled_na = settled * 1e9
-  echo "unit_na = $&settled_na"
 end
+echo "late_us = $&late"
+let settled_na = settled * 1e9
+echo "unit_na = $&settled_na"
+
 .endc
 .end
