@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 SIGNOFF := signoff/andonreset.toml
 
-.PHONY: netlist sim test pytest signoff
+.PHONY: netlist sim test pytest signoff crossings
 
 netlist: $(NETLISTS)
 
@@ -15,6 +15,10 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.sh
 sim: netlist
 	signoff sim $(SIGNOFF) powerup --corner tt --at tramp=1m
 	signoff sim $(SIGNOFF) dips --corner tt
+
+# each block's shortest bench at the corner crossings, outside CI: doc/crossings.md
+crossings: netlist
+	$(PYTHON) tools/crossings.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -40,6 +40,8 @@ Ctrio trio 0 5f
 run
 let vd = v(VDD)[length(v(VDD))-1]
 let half = vd/2
+let v90 = 0.9*vd
+let v10 = 0.1*vd
 
 * 1 us ramp following, lo follows VDD (ab = 0)
 meas tran t09 when v(VDD)=0.9 rise=1
@@ -58,8 +60,8 @@ let vtrip_v = cap_at_release
 echo cap_at_release_v = $&vtrip_v
 
 * rst fall at the release, 90 to 10 %
-meas tran tf90 when v(RST)=$&{0.9*vd} fall=1
-meas tran tf10 when v(RST)=$&{0.1*vd} fall=1
+meas tran tf90 when v(RST)=$&v90 fall=1
+meas tran tf10 when v(RST)=$&v10 fall=1
 let rst_fall_ns = (tf10-tf90)*1e9
 echo rst_fall_ns = $&rst_fall_ns
 
@@ -82,8 +84,8 @@ let discharge_ns = (tdis-tlor)*1e9
 echo discharge_ns = $&discharge_ns
 
 * rst rise at the re-assert, 10 to 90 %
-meas tran tr10 when v(RST)=$&{0.1*vd} rise=1 td=390u
-meas tran tr90 when v(RST)=$&{0.9*vd} rise=1 td=390u
+meas tran tr10 when v(RST)=$&v10 rise=1 td=390u
+meas tran tr90 when v(RST)=$&v90 rise=1 td=390u
 let rst_rise_ns = (tr90-tr10)*1e9
 echo rst_rise_ns = $&rst_rise_ns
 

@@ -77,6 +77,7 @@ agreement, the trim controller's bench and flow) and the parts not built yet are
 
     make sim     # the whole macro at tt: 1 ms power-up, then the dips to 1.0 V and 0.5 V
     make test    # the Python tests, then signoff run on every configuration in signoff/
+    make crossings   # each block's shortest bench at the corner crossings, outside CI: doc/crossings.md
 
 `make netlist` writes the leaf netlists from the schematics into `build/xschem`. Block benches in
 `benches/blocks` run outside sign-off with `tools/block.sh DECK CORNER [TEMP] [name=value ...]`.
