@@ -150,3 +150,30 @@ current keeps the sign check.
 **Internal nets of the matched pairs and the added base units had no wire load.** The split pfets' mid
 nodes and the three new string nodes were drawn without the 2 fF estimate that every internal net
 carries. They were added; the whole sign-off run moved by under 4 µs in delay and 1 mV in threshold.
+
+## Corner crossings
+
+Figures from the first `make crossings` run (circuits at commit d9286d7, schematic netlists), recorded in
+`doc/crossings.md`, unless another run is named.
+
+**The release delay misses 20 µs at ff, 70 C, 1.62 V on a 10 ms ramp.** powerup at ff_hot_lowv with a
+10 ms ramp: delay_us = 19.04 (code 8, vrise_v = 1.4336). The same case as row por_delay_lowv_hot
+(`signoff sim signoff/andonreset.toml powerup`, ff_hot, vdd = 1.62) gives 19.04 too; the 1 ms ramp at the
+same crossing gives 61.6 µs and the 10 ms ramp at 1.98 V 28.0 µs, so the loss is the slow edge's and
+grows as the supply falls. Cause not measured again here. Fix open: the row stands in `signoff/pending`.
+
+**REFOK follows VDD from 0 V at fs.** tb_bmref at fs (27 C, 1.8 V, 10 ms ramp): refok_rise_v = 0.9 mV,
+refok_rise_pct = 0.002 %. The same deck with its waveform written out shows REFOK within 1 mV of VDD
+from 0.05 V up, while the unit current is 0.06 nA at 0.3 V and 0.77 nA at 0.4 V (settled 57 nA); at tt
+REFOK rises at 0.835 V with 87 % of the current. No row fails at fs (det_early = 0, every powerup and
+dips row met). Cause not found yet; fix open.
+
+**`lo` is low at the end of the 0.5 V dip at three crossings.** dips: lo_0v5_v = 0.0005 V at fs, 0.041 V
+at ss_cold_highv and 0.069 V at ss_rclow (VDD 0.5 V), where fail-safe 5 asks for `lo` = 1; `cap` is drained
+(0.12 V at fs, under 0.5 mV at the other two) and both dips re-assert. The same shortfall as at ss_cold.
+Fix open.
+
+**tb_timer printed four ngspice errors, and signoff voids such a run.** `$&{0.9*vd}` in a `meas` line is
+no ngspice expression: each use printed "Error: &: no such variable", which `tools/block.sh` hid. The
+levels are now the vectors `v10` and `v90`; tb_timer at tt gives the same figures before and after
+(`tools/block.sh`), and `signoff sim` at tt gives them too.
