@@ -5,7 +5,7 @@ import numpy as np
 
 from andonreset import measure
 from andonreset.search import sar
-from andonreset.spice import Session, SpiceError
+from andonreset.spice import Session, SpiceError, _number
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "spice", "andonreset.spice")
@@ -58,6 +58,15 @@ class Corner:
         with open(path, "w") as f:
             f.write(text)
         return path
+
+
+def seconds(text):
+    scale = {"u": 1e-6, "m": 1e-3, "n": 1e-9}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    if not _number(text):
+        raise SpiceError(f"tramp {text!r} is not a time")
+    return float(text)
 
 
 def bits(code):

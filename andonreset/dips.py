@@ -3,20 +3,20 @@ import sys
 import numpy as np
 
 from andonreset import measure
-from andonreset.bench import Corner, deck, show, tran, trimmed, write
+from andonreset.bench import Corner, deck, seconds, show, tran, trimmed, write
 
 POWERUP = 1e-3
 DIP1 = 1.5e-3
 DIP2 = 2.2e-3
-STOP = 2.7e-3
+AFTER = 0.5e-3
 FIRST = 1.0
 SECOND = 0.5
 
 
-def dip(start, level, vdd):
+def dip(start, level, vdd, recovery=measure.DIP_EDGE):
     edge, bottom = measure.DIP_EDGE, measure.DIP_BOTTOM
     return [(start, vdd), (start + edge, level), (start + edge + bottom, level),
-            (start + 2 * edge + bottom, vdd)]
+            (start + edge + bottom + recovery, vdd)]
 
 
 def main():
@@ -24,14 +24,17 @@ def main():
     # the second dip's depth; its figures are named for 0.5 V only at 0.5 V
     level = float(corner.param("vdip", SECOND))
     suffix = "0v5" if level == SECOND else "low"
+    # the second dip's recovery time: 1 us unless set
+    recovery = seconds(corner.param("trec", "1u"))
     session, code, _, vrise, vfall = trimmed(corner)
 
-    supply = [(0, 0), (POWERUP, corner.vdd)] + dip(DIP1, FIRST, corner.vdd) + dip(DIP2, level, corner.vdd)
-    supply.append((STOP, corner.vdd))
+    stop = DIP2 + measure.DIP_EDGE + measure.DIP_BOTTOM + recovery + AFTER
+    supply = [(0, 0), (POWERUP, corner.vdd)] + dip(DIP1, FIRST, corner.vdd)
+    supply += dip(DIP2, level, corner.vdd, recovery) + [(stop, corner.vdd)]
     text, _ = deck(corner, corner.header, supply, code=code,
                    save=("v(VDD)", "v(DET)", "v(RST)", "v(xmacro.cap)", "v(xmacro.lo)"))
     session.load(write(corner, "dips.sp", text))
-    t = tran(session, STOP, 0.5e-6)
+    t = tran(session, stop, 0.5e-6)
     vdd, det, rst = session.vector("vdd"), session.vector("det"), session.vector("rst")
     cap, lo = session.vector("xmacro.cap"), session.vector("xmacro.lo")
     session.close()

@@ -1,21 +1,12 @@
 import sys
 
 from andonreset import measure
-from andonreset.bench import Corner, deck, show, tran, trimmed, write
-from andonreset.spice import SpiceError, _number
+from andonreset.bench import Corner, deck, seconds, show, tran, trimmed, write
+from andonreset.spice import SpiceError
 
 SETTLE = 500e-6
 WINDOW = 100e-6
 AFTER = 1.3e-3
-
-
-def seconds(text):
-    scale = {"u": 1e-6, "m": 1e-3, "n": 1e-9}
-    if text and text[-1] in scale:
-        return float(text[:-1]) * scale[text[-1]]
-    if not _number(text):
-        raise SpiceError(f"tramp {text!r} is not a time")
-    return float(text)
 
 
 def main():

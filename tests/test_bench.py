@@ -135,11 +135,11 @@ def test_ammeters_in_every_block():
 
 
 def test_ramp_times():
-    assert powerup.seconds("1u") == pytest.approx(1e-6)
-    assert powerup.seconds("10m") == pytest.approx(1e-2)
-    assert powerup.seconds("2e-3") == pytest.approx(2e-3)
+    assert bench.seconds("1u") == pytest.approx(1e-6)
+    assert bench.seconds("10m") == pytest.approx(1e-2)
+    assert bench.seconds("2e-3") == pytest.approx(2e-3)
     with pytest.raises(SpiceError):
-        powerup.seconds("slow")
+        bench.seconds("slow")
 
 
 def test_dip_shape():
