@@ -234,106 +234,3 @@ C {devices/lab_pin.sym} 20 -50 0 1 {name=lmr1 lab=n1}
 C {devices/lab_pin.sym} -20 -20 0 0 {name=lmr2 lab=REARM}
 C {devices/lab_pin.sym} 20 10 0 1 {name=lmr3 lab=n2}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=lmr4 lab=VSS}
-T {estimated wire load, 2 fF each internal net} 2560 -680 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2600 -600 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 -630 0 1 {name=l392 lab=n1}
-C {devices/lab_pin.sym} 2600 -570 0 1 {name=l393 lab=VSS}
-C {devices/capa.sym} 2600 -500 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 -530 0 1 {name=l394 lab=n2}
-C {devices/lab_pin.sym} 2600 -470 0 1 {name=l395 lab=VSS}
-C {devices/capa.sym} 2600 -400 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 -430 0 1 {name=l396 lab=out}
-C {devices/lab_pin.sym} 2600 -370 0 1 {name=l397 lab=VSS}
-C {devices/capa.sym} 2600 -300 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 -330 0 1 {name=l398 lab=t3}
-C {devices/lab_pin.sym} 2600 -270 0 1 {name=l399 lab=VSS}
-C {devices/capa.sym} 2600 -200 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 -230 0 1 {name=l400 lab=t2}
-C {devices/lab_pin.sym} 2600 -170 0 1 {name=l401 lab=VSS}
-C {devices/capa.sym} 2600 -100 0 0 {name=Cw6 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 -130 0 1 {name=l402 lab=t1}
-C {devices/lab_pin.sym} 2600 -70 0 1 {name=l403 lab=VSS}
-C {devices/capa.sym} 2600 0 0 0 {name=Cw7 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 -30 0 1 {name=l404 lab=t0}
-C {devices/lab_pin.sym} 2600 30 0 1 {name=l405 lab=VSS}
-C {devices/capa.sym} 2600 100 0 0 {name=Cw8 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2600 70 0 1 {name=l406 lab=th}
-C {devices/lab_pin.sym} 2600 130 0 1 {name=l407 lab=VSS}
-C {devices/capa.sym} 2720 -200 0 0 {name=Cw17 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 -230 0 1 {name=l424 lab=b1}
-C {devices/lab_pin.sym} 2720 -170 0 1 {name=l425 lab=VSS}
-C {devices/capa.sym} 2720 -100 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 -130 0 1 {name=l426 lab=b2}
-C {devices/lab_pin.sym} 2720 -70 0 1 {name=l427 lab=VSS}
-C {devices/capa.sym} 2720 0 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 -30 0 1 {name=l428 lab=b3}
-C {devices/lab_pin.sym} 2720 30 0 1 {name=l429 lab=VSS}
-C {devices/capa.sym} 2720 100 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 70 0 1 {name=l430 lab=b4}
-C {devices/lab_pin.sym} 2720 130 0 1 {name=l431 lab=VSS}
-C {devices/capa.sym} 2720 200 0 0 {name=Cw21 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 170 0 1 {name=l432 lab=b5}
-C {devices/lab_pin.sym} 2720 230 0 1 {name=l433 lab=VSS}
-C {devices/capa.sym} 2720 300 0 0 {name=Cw22 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 270 0 1 {name=l434 lab=b6}
-C {devices/lab_pin.sym} 2720 330 0 1 {name=l435 lab=VSS}
-C {devices/capa.sym} 2720 400 0 0 {name=Cw23 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 370 0 1 {name=l436 lab=b7}
-C {devices/lab_pin.sym} 2720 430 0 1 {name=l437 lab=VSS}
-C {devices/capa.sym} 2720 500 0 0 {name=Cw24 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2720 470 0 1 {name=l438 lab=c1}
-C {devices/lab_pin.sym} 2720 530 0 1 {name=l439 lab=VSS}
-C {devices/capa.sym} 2840 -600 0 0 {name=Cw25 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 -630 0 1 {name=l440 lab=c2}
-C {devices/lab_pin.sym} 2840 -570 0 1 {name=l441 lab=VSS}
-C {devices/capa.sym} 2840 -500 0 0 {name=Cw26 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 -530 0 1 {name=l442 lab=c3}
-C {devices/lab_pin.sym} 2840 -470 0 1 {name=l443 lab=VSS}
-C {devices/capa.sym} 2840 -400 0 0 {name=Cw27 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 -430 0 1 {name=l444 lab=c4}
-C {devices/lab_pin.sym} 2840 -370 0 1 {name=l445 lab=VSS}
-C {devices/capa.sym} 2840 -300 0 0 {name=Cw28 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 -330 0 1 {name=l446 lab=c5}
-C {devices/lab_pin.sym} 2840 -270 0 1 {name=l447 lab=VSS}
-C {devices/capa.sym} 2840 -200 0 0 {name=Cw29 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 -230 0 1 {name=l448 lab=c6}
-C {devices/lab_pin.sym} 2840 -170 0 1 {name=l449 lab=VSS}
-C {devices/capa.sym} 2840 -100 0 0 {name=Cw30 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 -130 0 1 {name=l450 lab=c7}
-C {devices/lab_pin.sym} 2840 -70 0 1 {name=l451 lab=VSS}
-C {devices/capa.sym} 2840 0 0 0 {name=Cw31 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 -30 0 1 {name=l452 lab=d1}
-C {devices/lab_pin.sym} 2840 30 0 1 {name=l453 lab=VSS}
-C {devices/capa.sym} 2840 100 0 0 {name=Cw32 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 70 0 1 {name=l454 lab=d2}
-C {devices/lab_pin.sym} 2840 130 0 1 {name=l455 lab=VSS}
-C {devices/capa.sym} 2840 200 0 0 {name=Cw33 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 170 0 1 {name=l456 lab=d3}
-C {devices/lab_pin.sym} 2840 230 0 1 {name=l457 lab=VSS}
-C {devices/capa.sym} 2840 300 0 0 {name=Cw34 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 270 0 1 {name=l458 lab=e1}
-C {devices/lab_pin.sym} 2840 330 0 1 {name=l459 lab=VSS}
-C {devices/capa.sym} 2840 400 0 0 {name=Cw35 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 370 0 1 {name=l460 lab=h1}
-C {devices/lab_pin.sym} 2840 430 0 1 {name=l461 lab=VSS}
-C {devices/capa.sym} 2840 500 0 0 {name=Cw36 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2840 470 0 1 {name=l462 lab=h2}
-C {devices/lab_pin.sym} 2840 530 0 1 {name=l463 lab=VSS}
-C {devices/capa.sym} 2960 -600 0 0 {name=Cw37 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 2960 -630 0 1 {name=l464 lab=h3}
-C {devices/lab_pin.sym} 2960 -570 0 1 {name=l465 lab=VSS}
-C {devices/capa.sym} 3080 -600 0 0 {name=Cw41 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3080 -630 0 1 {name=lw1 lab=p1m}
-C {devices/lab_pin.sym} 3080 -570 0 1 {name=lw2 lab=VSS}
-C {devices/capa.sym} 3080 -500 0 0 {name=Cw42 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3080 -530 0 1 {name=lw3 lab=p2m}
-C {devices/lab_pin.sym} 3080 -470 0 1 {name=lw4 lab=VSS}
-C {devices/capa.sym} 3080 -400 0 0 {name=Cw43 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3080 -430 0 1 {name=lw5 lab=b8}
-C {devices/lab_pin.sym} 3080 -370 0 1 {name=lw6 lab=VSS}
-C {devices/capa.sym} 3080 -300 0 0 {name=Cw44 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3080 -330 0 1 {name=lw7 lab=b9}
-C {devices/lab_pin.sym} 3080 -270 0 1 {name=lw8 lab=VSS}
-C {devices/capa.sym} 3080 -200 0 0 {name=Cw45 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3080 -230 0 1 {name=lw9 lab=b10}
-C {devices/lab_pin.sym} 3080 -170 0 1 {name=lw10 lab=VSS}
