@@ -26,7 +26,7 @@ doc/por_vstack.png: build/layout/por_vstack.mag tools/layout_png.py
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/por_vstack.gds $@
 
 # the whole macro at typical: 1 ms power-up, then the two dips
-sim: netlist
+sim: netlist layout
 	signoff sim $(SIGNOFF) powerup --corner tt --at tramp=1m
 	signoff sim $(SIGNOFF) dips --corner tt
 
