@@ -150,3 +150,29 @@ current keeps the sign check.
 **Internal nets of the matched pairs and the added base units had no wire load.** The split pfets' mid
 nodes and the three new string nodes were drawn without the 2 fF estimate that every internal net
 carries. They were added; the whole sign-off run moved by under 4 µs in delay and 1 mV in threshold.
+
+## Drawn core (por_vstack)
+
+**The drawn core trips 50 to 100 mV higher than its schematic.** `signoff run signoff/por_vstack.toml`
+(extracted) against `signoff sim ... vstack_step --schematic` (bench current 100 nA, VDD swept): at tt
+the codes span 1.396 to 1.764 V against 1.348 to 1.680 V, and the largest step is 24.95 mV against
+22.61 mV; at ff_hot 26.23 mV against 23.30 mV. The cause is the split into fingers, not the wiring:
+at one bias (tt, operating point) nfet_01v8 with L = 4 carries 10.5 % less current per µm at W = 8 than
+at W = 16, and pfet_01v8_lvt with L = 8 carries 11 % more per µm at W = 2 than at W = 4, so the stack
+needs more V_GS and the PB copies give more current. A copy of the schematic with the drawn fingers
+(plain ngspice, tt) moved by as much: lowest code +56 mV, step +2.3 mV. In the macro with the extracted
+core the trim step at tt went from 22.43 to 25.17 mV, the search picked code 5 instead of 7 (powerup,
+tt, 1 ms), and the lowest code at ss_cold from 1.370 to 1.408 V (trimreach, no mismatch). Fix not made
+here: the schematic should hold the fingers as drawn (M1, M2 and MC each two W = 8 devices, each PB
+copy two W = 2 devices), which LVS merges either way.
+
+**Unused gate contacts of the 0.15 µm switches were below metal1's least area.** Magic's full rules on
+the first build gave 15 met1.6 errors, all on the generator's 0.29 × 0.23 µm gate pads that no wire
+met. Every small device now gets 0.40 × 0.26 µm of metal1 on both gate contacts.
+
+**Extraction put 17.5 fF on `out`,** against the 2 fF that the schematic estimated (signoff extract, c
+only); 5 fF there moves the 1 ms-ramp threshold by about 0.6 mV. The PB rows had `out` drains at both
+ends of each row, joined by a 36 µm track and a column to the comparator's channel. The rows were
+reordered (P1 P1B P2B P2, mirrored in the second row), which puts one shared `out` drain in the middle
+of each row, next to the comparator's channel: 12.3 fF, of which 3.3 fF to n1, mostly MC's gate beside
+its drain strips.
