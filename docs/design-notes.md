@@ -153,8 +153,8 @@ carries. They were added; the whole sign-off run moved by under 4 µs in delay a
 
 ## Drawn core (por_vstack)
 
-**The drawn core trips 50 to 100 mV higher than its schematic.** `signoff run signoff/por_vstack.toml`
-(extracted) against `signoff sim ... vstack_step --schematic` (bench current 100 nA, VDD swept): at tt
+**The drawn core trips 35 to 105 mV higher than its schematic.** `signoff run signoff/por_vstack.toml`
+(extracted) against `signoff sim ... vstack_step --schematic` (bench current 100 nA, VDD swept), over the three corners; at tt
 the codes span 1.396 to 1.764 V against 1.348 to 1.680 V, and the largest step is 24.95 mV against
 22.61 mV; at ff_hot 26.23 mV against 23.30 mV. The cause is the split into fingers, not the wiring:
 at one bias (tt, operating point) nfet_01v8 with L = 4 carries 10.5 % less current per µm at W = 8 than
