@@ -223,7 +223,7 @@ proc string_ {x0 y0 nodes chans} {
 
 # device nets: drain gate source
 array set nets {
-    M1 {VDD VDD n1}   M2 {n1 n1 n2}    MC {out n1 n2}
+    M1 {VDD VDD n1}   M2 {n1 n1 n2}    MC {outc n1 n2}
     P1 {p1m PB VDD}   P1B {out PB p1m} P2 {p2m PB VDD}  P2B {out PB p2m}
 }
 
@@ -235,8 +235,8 @@ channel MC 65.3 -0.8
 channel BC -0.8 -0.8
 channel PS 6.0 0
 
-# string: 30 units, n2 down to VSS
-set xr [string_ 0 0 {n2 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 t3 c1 c2 c3 c4 c5 c6 c7 t2 d1 d2 d3 t1 e1 t0 th h1 h2 h3 VSS} \
+# string: 27 units, n2 down to VSS
+set xr [string_ 0 0 {n2 b1 b2 b3 b4 b5 b6 b7 t3 c1 c2 c3 c4 c5 c6 c7 t2 d1 d2 d3 t1 e1 t0 th h1 h2 h3 VSS} \
     {n2 TC th TC t3 BC t2 BC t1 BC t0 BC}]
 
 # stack and comparator copy, common centroid
@@ -246,9 +246,10 @@ row pa pfet_01v8_lvt 2 8 30.0 67.97 {X P1+ P1B+ P2B- P2- X} VDD {} SC MC out
 row pc pfet_01v8_lvt 2 8 30.6 59.47 {X P2+ P2B+ P1B- P1- X} VDD {VDD out p1m p2m PB} MC MC
 
 # name type w l x y left gate right
-small PY pfet_01v8_lvt 0.42 2    76.5  78.5 {VDD SC} {out SC}   {YB TC}
-small MR nfet_01v8     0.42 2    81.3  78.5 {n1 SC}  {REARM PT} {n2 TC}
-small NY nfet_01v8_lvt 2    8    89.3  78.5 {YB TC}  {NB PT}    {VSS TC}
+small MCC nfet_01v8    0.42 1    76.0  78.5 {out SC} {VDD SC}   {outc SC}
+small PY pfet_01v8_lvt 0.42 2    79.6  78.5 {VDD SC} {out SC}   {YB TC}
+small MR nfet_01v8     0.42 2    84.4  78.5 {n1 SC}  {REARM PT} {n2 TC}
+small NY nfet_01v8_lvt 2    8    92.4  78.5 {YB TC}  {NB PT}    {VSS TC}
 small S3 nfet_01v8     2    0.15 31.0  2.3  {t3 BC}  {TB3 PS}   {t2 BC}
 small S2 nfet_01v8     2    0.15 32.58 2.3  {t2 BC}  {TB2 PS}   {t1 BC}
 small S1 nfet_01v8     2    0.15 34.16 2.3  {t1 BC}  {TB1 PS}   {t0 BC}

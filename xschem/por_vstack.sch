@@ -17,38 +17,63 @@ C {devices/ipin.sym} -600 -600 0 0 {name=p9 lab=TB0}
 C {devices/ipin.sym} -600 -570 0 0 {name=p10 lab=HB}
 C {devices/opin.sym} -600 -540 0 0 {name=p11 lab=YB}
 T {diode stack} -60 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=VDD}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=n1}
-C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=VSS}
-T {weak inversion at 100 nA, 64 um2 for match} -260 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M2 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -280 0 1 {name=l5 lab=n1}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=l6 lab=n1}
-C {devices/lab_pin.sym} 20 -220 0 1 {name=l7 lab=n2}
-C {devices/lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M1_1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -430 0 1 {name=l1_1 lab=VDD}
+C {devices/lab_pin.sym} -20 -400 0 0 {name=l2_1 lab=VDD}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l3_1 lab=n1}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l4_1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=M1_2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -430 0 1 {name=l1_2 lab=VDD}
+C {devices/lab_pin.sym} 80 -400 0 0 {name=l2_2 lab=VDD}
+C {devices/lab_pin.sym} 120 -370 0 1 {name=l3_2 lab=n1}
+C {devices/lab_pin.sym} 120 -400 0 1 {name=l4_2 lab=VSS}
+T {weak inversion at 100 nA, 64 um2 for match, as the two W = 8 fingers drawn} -260 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=M2_1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -280 0 1 {name=l5_1 lab=n1}
+C {devices/lab_pin.sym} -20 -250 0 0 {name=l6_1 lab=n1}
+C {devices/lab_pin.sym} 20 -220 0 1 {name=l7_1 lab=n2}
+C {devices/lab_pin.sym} 20 -250 0 1 {name=l8_1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -250 0 0 {name=M2_2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -280 0 1 {name=l5_2 lab=n1}
+C {devices/lab_pin.sym} 80 -250 0 0 {name=l6_2 lab=n1}
+C {devices/lab_pin.sym} 120 -220 0 1 {name=l7_2 lab=n2}
+C {devices/lab_pin.sym} 120 -250 0 1 {name=l8_2 lab=VSS}
 T {equal to MC: 1:1 current copy} -260 -270 0 0 0.2 0.2 {}
 T {comparator} 200 -680 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -250 0 0 {name=MC L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 270 -280 0 1 {name=l9 lab=outc}
-C {devices/lab_pin.sym} 230 -250 0 0 {name=l10 lab=n1}
-C {devices/lab_pin.sym} 270 -220 0 1 {name=l11 lab=n2}
-C {devices/lab_pin.sym} 270 -250 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -250 0 0 {name=MC_1 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 270 -280 0 1 {name=l9_1 lab=outc}
+C {devices/lab_pin.sym} 230 -250 0 0 {name=l10_1 lab=n1}
+C {devices/lab_pin.sym} 270 -220 0 1 {name=l11_1 lab=n2}
+C {devices/lab_pin.sym} 270 -250 0 1 {name=l12_1 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 350 -250 0 0 {name=MC_2 L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 370 -280 0 1 {name=l9_2 lab=outc}
+C {devices/lab_pin.sym} 330 -250 0 0 {name=l10_2 lab=n1}
+C {devices/lab_pin.sym} 370 -220 0 1 {name=l11_2 lab=n2}
+C {devices/lab_pin.sym} 370 -250 0 1 {name=l12_2 lab=VSS}
 T {stack copy against 2 I_u} 300 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -550 0 0 {name=P1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 270 -580 0 1 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 230 -550 0 0 {name=l14 lab=PB}
-C {devices/lab_pin.sym} 270 -520 0 1 {name=l15 lab=p1m}
-C {devices/lab_pin.sym} 270 -550 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -550 0 0 {name=P2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 470 -580 0 1 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 430 -550 0 0 {name=l18 lab=PB}
-C {devices/lab_pin.sym} 470 -520 0 1 {name=l19 lab=p2m}
-C {devices/lab_pin.sym} 470 -550 0 1 {name=l20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -550 0 0 {name=P1_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 -580 0 1 {name=l13_1 lab=VDD}
+C {devices/lab_pin.sym} 230 -550 0 0 {name=l14_1 lab=PB}
+C {devices/lab_pin.sym} 270 -520 0 1 {name=l15_1 lab=p1m}
+C {devices/lab_pin.sym} 270 -550 0 1 {name=l16_1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -550 0 0 {name=P1_2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 370 -580 0 1 {name=l13_2 lab=VDD}
+C {devices/lab_pin.sym} 330 -550 0 0 {name=l14_2 lab=PB}
+C {devices/lab_pin.sym} 370 -520 0 1 {name=l15_2 lab=p1m}
+C {devices/lab_pin.sym} 370 -550 0 1 {name=l16_2 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -550 0 0 {name=P2_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 -580 0 1 {name=l17_1 lab=VDD}
+C {devices/lab_pin.sym} 430 -550 0 0 {name=l18_1 lab=PB}
+C {devices/lab_pin.sym} 470 -520 0 1 {name=l19_1 lab=p2m}
+C {devices/lab_pin.sym} 470 -550 0 1 {name=l20_1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -550 0 0 {name=P2_2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 570 -580 0 1 {name=l17_2 lab=VDD}
+C {devices/lab_pin.sym} 530 -550 0 0 {name=l18_2 lab=PB}
+C {devices/lab_pin.sym} 570 -520 0 1 {name=l19_2 lab=p2m}
+C {devices/lab_pin.sym} 570 -550 0 1 {name=l20_2 lab=VDD}
 T {unit copies of the reference, drawn apart} 250 -640 0 0 0.2 0.2 {}
 T {trim string: equal 78 um units, 23 mV each} 600 -520 0 0 0.3 0.3 {}
-T {base, 11 units (8 here, 3 drawn apart)} 760 -440 0 0 0.2 0.2 {}
+T {base, 8 units: the codes centred on the spread of corners and mismatch} 760 -440 0 0 0.2 0.2 {}
 T {TRIM3, 8 units} 760 200 0 0 0.2 0.2 {}
 T {TRIM2, 4 units} 760 840 0 0 0.2 0.2 {}
 T {TRIM1, 2 units} 760 1160 0 0 0.2 0.2 {}
@@ -84,7 +109,7 @@ C {devices/lab_pin.sym} 700 110 0 1 {name=l119 lab=b7}
 C {devices/lab_pin.sym} 680 80 0 0 {name=l120 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=R8 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l121 lab=b7}
-C {devices/lab_pin.sym} 700 190 0 1 {name=l122 lab=b8}
+C {devices/lab_pin.sym} 700 190 0 1 {name=l122 lab=t3}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l123 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 700 240 0 0 {name=R9 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 210 0 1 {name=l124 lab=t3}
@@ -203,30 +228,27 @@ C {devices/lab_pin.sym} 1880 250 0 0 {name=l905 lab=NB}
 C {devices/lab_pin.sym} 1920 280 0 1 {name=l906 lab=VSS}
 C {devices/lab_pin.sym} 1920 250 0 1 {name=l907 lab=VSS}
 T {NB unit copy: yb low while out is high, fast at start-up} 1960 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -600 0 0 {name=P1B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3420 -630 0 1 {name=lsP11 lab=p1m}
-C {devices/lab_pin.sym} 3380 -600 0 0 {name=lsP12 lab=PB}
-C {devices/lab_pin.sym} 3420 -570 0 1 {name=lsP13 lab=out}
-C {devices/lab_pin.sym} 3420 -600 0 1 {name=lsP14 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -600 0 0 {name=P2B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3720 -630 0 1 {name=lsP21 lab=p2m}
-C {devices/lab_pin.sym} 3680 -600 0 0 {name=lsP22 lab=PB}
-C {devices/lab_pin.sym} 3720 -570 0 1 {name=lsP23 lab=out}
-C {devices/lab_pin.sym} 3720 -600 0 1 {name=lsP24 lab=VDD}
-T {lower halves of P1 and P2: 2 in series at W = 4, four times the area of one unit for matching} 3360 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3400 -200 0 0 {name=R28 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3400 -230 0 1 {name=lr0a lab=b8}
-C {devices/lab_pin.sym} 3400 -170 0 1 {name=lr0b lab=b9}
-C {devices/lab_pin.sym} 3380 -200 0 0 {name=lr0c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3600 -200 0 0 {name=R29 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3600 -230 0 1 {name=lr1a lab=b9}
-C {devices/lab_pin.sym} 3600 -170 0 1 {name=lr1b lab=b10}
-C {devices/lab_pin.sym} 3580 -200 0 0 {name=lr1c lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3800 -200 0 0 {name=R30 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3800 -230 0 1 {name=lr2a lab=b10}
-C {devices/lab_pin.sym} 3800 -170 0 1 {name=lr2b lab=t3}
-C {devices/lab_pin.sym} 3780 -200 0 0 {name=lr2c lab=VSS}
-T {base units 9 to 11: the codes centred on the spread of corners and mismatch} 3360 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -600 0 0 {name=P1B_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3420 -630 0 1 {name=lsP11_1 lab=p1m}
+C {devices/lab_pin.sym} 3380 -600 0 0 {name=lsP12_1 lab=PB}
+C {devices/lab_pin.sym} 3420 -570 0 1 {name=lsP13_1 lab=out}
+C {devices/lab_pin.sym} 3420 -600 0 1 {name=lsP14_1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -600 0 0 {name=P1B_2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3520 -630 0 1 {name=lsP11_2 lab=p1m}
+C {devices/lab_pin.sym} 3480 -600 0 0 {name=lsP12_2 lab=PB}
+C {devices/lab_pin.sym} 3520 -570 0 1 {name=lsP13_2 lab=out}
+C {devices/lab_pin.sym} 3520 -600 0 1 {name=lsP14_2 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -600 0 0 {name=P2B_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3720 -630 0 1 {name=lsP21_1 lab=p2m}
+C {devices/lab_pin.sym} 3680 -600 0 0 {name=lsP22_1 lab=PB}
+C {devices/lab_pin.sym} 3720 -570 0 1 {name=lsP23_1 lab=out}
+C {devices/lab_pin.sym} 3720 -600 0 1 {name=lsP24_1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 -600 0 0 {name=P2B_2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3820 -630 0 1 {name=lsP21_2 lab=p2m}
+C {devices/lab_pin.sym} 3780 -600 0 0 {name=lsP22_2 lab=PB}
+C {devices/lab_pin.sym} 3820 -570 0 1 {name=lsP23_2 lab=out}
+C {devices/lab_pin.sym} 3820 -600 0 1 {name=lsP24_2 lab=VDD}
+T {lower halves of P1 and P2: 2 in series at W = 4, four times the area of one unit for matching; each W = 4 as the two W = 2 fingers drawn} 3360 -700 0 0 0.2 0.2 {}
 T {REARM: the stack copy off, out pulled to "below"} -60 -120 0 0 0.3 0.3 {}
 T {gate below its source when idle: no leakage onto the stack} -60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MR L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -234,7 +256,7 @@ C {devices/lab_pin.sym} 20 -50 0 1 {name=lmr1 lab=n1}
 C {devices/lab_pin.sym} -20 -20 0 0 {name=lmr2 lab=REARM}
 C {devices/lab_pin.sym} 20 10 0 1 {name=lmr3 lab=n2}
 C {devices/lab_pin.sym} 20 -20 0 1 {name=lmr4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=MCC L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -400 0 0 {name=MCC L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -430 0 1 {name=lcc1 lab=out}
 C {devices/lab_pin.sym} 230 -400 0 0 {name=lcc2 lab=VDD}
 C {devices/lab_pin.sym} 270 -370 0 1 {name=lcc3 lab=outc}
