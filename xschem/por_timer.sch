@@ -11,22 +11,22 @@ C {devices/ipin.sym} -600 -780 0 0 {name=p3 lab=PB}
 C {devices/ipin.sym} -600 -750 0 0 {name=p4 lab=LO}
 C {devices/iopin.sym} -600 -720 0 0 {name=p5 lab=CAP}
 T {charge path, open while LO = 1} -60 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -400 0 0 {name=MC1 L=8 W=2.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -400 0 0 {name=MC1 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -380 -430 0 1 {name=lc1s lab=VDD}
 C {devices/lab_pin.sym} -380 -370 0 1 {name=lc1d lab=m1}
 C {devices/lab_pin.sym} -420 -400 0 0 {name=lc1g lab=PB}
 C {devices/lab_pin.sym} -380 -400 0 1 {name=lc1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -560 -400 0 0 {name=MC2 L=8 W=2.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -560 -400 0 0 {name=MC2 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -540 -430 0 1 {name=lc2s lab=m1}
 C {devices/lab_pin.sym} -540 -370 0 1 {name=lc2d lab=m2}
 C {devices/lab_pin.sym} -580 -400 0 0 {name=lc2g lab=PB}
 C {devices/lab_pin.sym} -540 -400 0 1 {name=lc2b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -720 -400 0 0 {name=MC3 L=8 W=2.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -720 -400 0 0 {name=MC3 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -700 -430 0 1 {name=lc3s lab=m2}
 C {devices/lab_pin.sym} -700 -370 0 1 {name=lc3d lab=m}
 C {devices/lab_pin.sym} -740 -400 0 0 {name=lc3g lab=PB}
 C {devices/lab_pin.sym} -700 -400 0 1 {name=lc3b lab=VDD}
-T {3 in series, W = 2.15, L = 8: ten times the first cut's area; sets the delay at 40 to 180 us over corners and ramps} -760 -340 0 0 0.2 0.2 {}
+T {3 in series, W = 2.03, L = 8: ten times the first cut's area; the delay centred between the slow edges hot and the fast edge cold} -760 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l5 lab=m}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l6 lab=CAP}
