@@ -128,7 +128,7 @@ def test_ammeters_in_every_block():
     text, blocks = bench.top_with_ammeters()
     with open(bench.TOP) as f:
         instances = [line.split()[0][1:].lower() for line in f if line[:1] in "xX"]
-    assert blocks == instances and len(blocks) == 6
+    assert blocks == instances and len(blocks) == 7
     for name in blocks:
         assert f"Vshare_{name} VDD VDD_{name} 0" in text
     assert " VDD " not in " ".join(line for line in text.splitlines() if line[:1] in "xX")
@@ -146,3 +146,48 @@ def test_dip_shape():
     points = dips.dip(1e-3, 0.5, 1.8)
     expected = [(1e-3, 1.8), (1.001e-3, 0.5), (1.061e-3, 0.5), (1.062e-3, 1.8)]
     assert np.allclose(points, expected, rtol=0, atol=1e-12)
+
+
+def test_trial_times_back_to_back():
+    slots = bench.trial_times([10e-6, 100e-6], 500e-6)
+    # set, REARM rise, REARM fall, DET read
+    assert np.allclose(slots[0], (500e-6, 501e-6, 511e-6, 551e-6), rtol=0, atol=1e-12)
+    assert np.allclose(slots[1], (552e-6, 553e-6, 653e-6, 693e-6), rtol=0, atol=1e-12)
+
+
+def test_trial_times_refuse_a_bad_width():
+    for width in (0, -10e-6):
+        with pytest.raises(SpiceError):
+            bench.trial_times([10e-6, width], 500e-6)
+
+
+def test_rearm_wave_pulses_each_trial():
+    slots = bench.trial_times([10e-6, 100e-6], 500e-6)
+    points = bench.rearm_wave(slots, 1.475)
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+    high = [(t, v) for t, v in points if v > 0]
+    # each pulse high from rise + edge to fall, at the held supply
+    assert np.allclose(high, [(501.1e-6, 1.475), (511e-6, 1.475), (553.1e-6, 1.475), (653e-6, 1.475)],
+                       rtol=0, atol=1e-12)
+    assert points[0] == (0, 0) and points[-1][1] == 0
+
+
+class FakeSession:
+    def __init__(self):
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        return []
+
+
+def test_ties_follow_the_code():
+    session = FakeSession()
+    bench.set_ties(session, 0b1010)
+    assert session.commands == [
+        "alter rtrim3_high = 1000", "alter rtrim3_low = 1e+12",
+        "alter rtrim2_high = 1e+12", "alter rtrim2_low = 1000",
+        "alter rtrim1_high = 1000", "alter rtrim1_low = 1e+12",
+        "alter rtrim0_high = 1e+12", "alter rtrim0_low = 1000",
+    ]
