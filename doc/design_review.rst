@@ -1,26 +1,30 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first circuit work, each time by reading the
-specification and the plan only. Each finding below held for the plan; the table gives the case that
-fails, its severity, the change made, and the test or run that covers it. The status of each run is
-kept in ``docs/review.md``.
+The plan was reviewed before and during the first circuit work by reading the specification and the
+plan only, and the first landing was reviewed again by running it as the production tester would, at
+the corner crossings and on slow edges. Each finding held when it was made. The table gives the case
+that fails, its severity, the change made, the test or run that covers it, and its status now. Unless
+a status names another run, its figures come from the CI run of the landed tree, in which
+``por_vstack`` is simulated from its extracted layout and the other leaves from their schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 5 28 7 26 16 18
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - DR1
      - At ss_cold the highest code trips near 1.7 V, so a threshold ramp that stops at the corner's
        1.62 V never crosses it and the reach and step rows read nothing or a clipped value.
      - high
      - Threshold benches ramp to 1.98 V at every corner; a code without a crossing fails the run.
      - trimstep, trimreach at ss_cold
+     - Closed: all 16 codes cross at every corner; trim step 22.8 to 28.7 mV, worst ff_hot (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
    * - DR2
      - On a 1 µs ramp at ss 0 C a pfet_01v8 pull-up gives about 0.1 µA at 0.9 V, far short of the
        1.6 µA that RST into 1 pF needs, so RST lags VDD and the hold falls under 90 %.
@@ -28,6 +32,7 @@ kept in ``docs/review.md``.
      - Every rising node on the path to RST, and ``lo``, is pulled up by pfet_01v8_lvt devices giving at
        least 3 µA at 0.9 V.
      - powerup, tramp = 1 µs, ss_cold
+     - Closed: hold 98.87 % at ss_cold on the 1 µs ramp, one edge in every run (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
    * - DR3
      - Timing the release from DET leaves the reference start-up out on a fast ramp, and after a dip it
        measures from the power-up crossing a millisecond earlier.
@@ -35,6 +40,7 @@ kept in ``docs/review.md``.
      - Each bench measures its own rising threshold on a 1 ms ramp and times the release from the
        first time VDD reaches it, on the ramp or after the dip's minimum.
      - measurement tests; powerup and dips
+     - Closed: measurement tests pass; release 48.5 to 172.8 µs on power-up and 97 to 166 µs after the dips (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
    * - DR4
      - In a 0.5 V dip the reference stops, the ``lo``-gated discharge has only 0.5 V of gate drive, and
        the pfet into the falling supply leaves ``cap`` above the timer threshold, so the macro returns
@@ -43,6 +49,7 @@ kept in ``docs/review.md``.
      - A re-arm path that works at 0.5 V: the re-arm pfet's current drives the gate of an lvt nfet that
        drains ``cap``.
      - dips at every corner (cap_0v5_v, lo_0v5_v)
+     - Closed for ``cap`` and for ``lo`` at the three corners: lo_0v5_v about 0.50 V, cap under 10 µV (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves). ``lo`` still reads low at the end of the 0.5 V dip at three crossings (``doc/crossings.md``); RST is right there.
    * - DR5
      - A reference running at part of its current lets the stack read "above" far below the
        threshold, so RST releases early and the 1.0 V dip can be missed.
@@ -50,18 +57,21 @@ kept in ``docs/review.md``.
      - REFOK gates the decision until the reference current is near its settled value; the detector
        reads "below" whenever REFOK = 0.
      - powerup det_early (project row), dips
+     - Closed: det_early = 0 on power-up, dips and deepdip at every corner (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
    * - DR6
      - With the trim string above the stack, the switches at taps near 1.0 to 1.2 V have almost no
        overdrive at ss_cold, so low codes stick and the hysteresis shrinks.
      - high
      - The string is placed below the stack with nfet switches gated from VDD, every tap under 0.5 V.
      - trimstep at ss_cold and ff_hot; trim (hyst_mv) at ss_cold
+     - Closed: every step positive, largest 28.7 mV at ff_hot; hysteresis 112 to 130 mV (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
    * - DR7
      - Above the trip the stack carries the string current of VDD minus V_fall as well, so the
        detector's budget of 260 nA was low by half.
      - medium
      - Detector budget of about 450 nA at tt; the comparator copy is not scaled down to save it.
      - powerup iq_ua and each block's share
+     - Closed: 0.571 µA at tt (stack 0.472), 0.938 µA at ff_hot (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
    * - DR8
      - A 10 ms power-up run stopped before the ramp ended, so edges after the release went uncounted
        and the current window held the decoupling capacitor's charge.
@@ -69,6 +79,7 @@ kept in ``docs/review.md``.
      - Runs last to 1.3 ms past the ramp and at least 1 ms past the release; the current window
        starts 500 µs after both.
      - powerup at 10 ms against 1 ms
+     - Closed: the run ends 1 ms past the release on every ramp (the bench refuses a shorter run).
    * - R2-1
      - A supply cut to 0 V for 60 µs leaves ``cap`` charged when only the 0.5 V dip was tested, since no
        device of the plan conducts without a supply, and the macro returns with RST low.
@@ -76,3 +87,76 @@ kept in ``docs/review.md``.
      - The re-arm pfet, biased from ``cap`` itself, charges the gate of the draining nfet, so the
        discharge needs no supply; dips to 0, 0.25 and 0.75 V are benched at every corner.
      - deepdip (project rows dip_deep_*)
+     - Closed: two re-asserts and five edges at 0, 0.25 and 0.75 V, release 97 to 173 µs (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
+   * - R3-1
+     - With VDD held at 1.475 V, a 10 µs REARM left the comparator node in its last state: at tt code 8 read "above" after a trial that read "above", so the tester's search picked 8 where a 100 µs REARM picked 7.
+     - high
+     - REARM also drives MR, which turns the stack copy off, so ``out`` is pulled to "below"; MR sits below its source in use and adds no leakage to ``out``. The search of every bench runs the tester's sequence on one loaded deck.
+     - trim: rows rearm_code and rearm_sequence at every corner
+     - Closed: the same code with 10 µs and 100 µs REARM, and k, k + 1, k, 0, k + 1 read above, below, above, above, below at tt, ss_cold and ff_hot (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
+   * - R3-2
+     - The release delay sat on its limits: 20.0 µs at ff, 70 C, 1.62 V on a 10 ms ramp; 16.8 µs after a 0.5 V dip recovering over 10 ms at ff_hot; 180 µs at ss, 0 C, 1.98 V on a 1 µs ramp.
+     - high
+     - Cascode on the stack copy; the timer's charge copy three lvt devices in series at ten times the area, which also narrows its spread over corners; the delay centred between the slow edges hot and the fast edge cold.
+     - powerup and dips project rows at the supply crossings, slow recovery rows, 20-sample mismatch rows on the delay
+     - Partly closed: 40.2 µs (ff_hot, 1.62 V, 10 ms), 36.1 µs (ff_hot, slow recovery), 186.8 µs (ss_cold, 1.98 V, 1 µs, recorded in ``doc/design-notes.md``), mismatch 42.8 to 180.6 µs. The slow recovery to 1.62 V at ff_hot gives 18.9 µs, under the 20 µs limit, and stands in ``signoff/pending``; the 40 to 180 µs target is missed by up to 7 µs at both ends.
+   * - R3-3
+     - Every trial of the benches' search ramped VDD from 0 with REARM held, so REARM never acted on a powered macro and fail-safe 2 had no test.
+     - high
+     - As R3-1: one ramp to 1.475 V, TRIM changed through the ties between trials, REARM 10 µs, DET read 40 µs later, no supply cycle.
+     - trim, powerup, dips, deepdip (every search); tests of the trial schedule
+     - Closed: every command bench searches this way (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
+   * - R3-4
+     - The start-up bench loaded PB with 48 µm² of gate against about 133 µm² in the macro, and NB with nothing; a reference that never started printed no figure.
+     - medium
+     - The bench instantiates the whole macro and measures one added unit copy; a reference that never starts prints late_us as the length of the run.
+     - startup at every corner and ramp; fault_startup_node
+     - Closed: late_us 10.6 µs at ss_cold on the 1 µs ramp (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves); the planted start-up fault prints 10200 µs and is caught.
+   * - R3-5
+     - det_early was measured on power-up only, while REFOK stays latched through a dip and the reference restarts after it.
+     - medium
+     - dips and deepdip print det_early too.
+     - project rows det_early_dips and det_early_deep
+     - Closed: 0 at every corner and depth (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
+   * - R3-6
+     - ``.ci/run`` installed into the system Python, which a distribution that marks its interpreter externally managed refuses.
+     - medium
+     - A virtual environment under ``build/``, with python3-venv from apt where it is missing, used by every Python step and command bench.
+     - ``.ci/run`` with an empty HOME and the distribution's python3 first on PATH
+     - Closed: passed that way on a clean clone in 15 min 30 s.
+   * - R3-7
+     - At ss_cold ``lo`` read 0.08 V at the end of the 0.5 V dip, so DET showed "above" in the dip; only ``cap`` re-armed.
+     - medium
+     - The NOR's pull-down on ``outr`` is an lvt device, W = 1, L = 1, which pulls ``ab`` down at 0.5 V.
+     - dips at every corner (lo_0v5_v); ``make crossings``
+     - Closed at the three corners (lo_0v5_v 0.50 V); open at three crossings and in a 0.25 V dip, where RST stays right through ``cap`` (``doc/crossings.md``, deepdip).
+   * - R3-8
+     - A first split put the cell boundary on ``out``, the comparator's high-impedance node: 5 fF there moves the 1 ms threshold by 0.6 mV.
+     - high
+     - por_vstack holds the PB copies, the cascode and the first restore stage; the cut is at ``YB``.
+     - extraction of por_vstack; every bench on the extracted core
+     - Closed: ``out`` is inside the drawn cell; por_vstack signs off with DRC, LVS and its step row.
+   * - R3-9
+     - The lag was first put down to displacement current; the runs showed a comparator that integrates nA on ``out``, and the 30 ms "dc" reference was itself 1.8 mV high.
+     - medium
+     - The held-supply decision is the reference; the lag was attacked through capacitance and swing on ``out``.
+     - lag bench runs recorded in ``doc/design-notes.md``
+     - Open: V_rise,1ms − V_rise,10ms is 6.1 mV at tt after five recorded attempts, against the 2 mV asked.
+   * - R3-10
+     - Doubling TRIM2 in schematic and layout alike would move no model figure if the model took one unit's resistance.
+     - medium
+     - fault_trim_segment patches the schematic and the layout script and remakes both; the model is to take every segment's resistance.
+     - fault_trim_segment (fails trim_step)
+     - Closed for the circuit: caught at 142.6 mV (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves). The model is not built yet.
+   * - R3-11
+     - A trim controller reset from RST would restart at every REARM, which asserts RST.
+     - medium
+     - The controller takes its reset from the tester.
+     - the controller's bench
+     - Open: the controller is not built yet.
+   * - R3-12
+     - A held-supply search that loaded a fresh deck per trial would draw a new mismatch sample per trial.
+     - medium
+     - One loaded deck for all trials of a sample; the same seed gives the same draw in the sample's later decks.
+     - vrise_trimmed_mc (20 samples at 0, 27 and 70 C)
+     - Closed: every sample between 1.421 and 1.510 V (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).

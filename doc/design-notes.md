@@ -187,7 +187,9 @@ Figures from the first `make crossings` run (circuits at commit d9286d7, schemat
 10 ms ramp: delay_us = 19.04 (code 8, vrise_v = 1.4336). The same case as row por_delay_lowv_hot
 (`signoff sim signoff/andonreset.toml powerup`, ff_hot, vdd = 1.62) gives 19.04 too; the 1 ms ramp at the
 same crossing gives 61.6 µs and the 10 ms ramp at 1.98 V 28.0 µs, so the loss is the slow edge's and
-grows as the supply falls. Cause not measured again here. Fix open: the row stands in `signoff/pending`.
+grows as the supply falls. The cause is the comparator's lag on a 1 ms ramp (see "Release delay on slow
+edges" below). After the timer's charge copy was rebuilt and centred, the same row gives 40.2 µs
+(`signoff sim signoff/andonreset.toml powerup --corner ff_hot --at vdd=1.62 --at tramp=10m`, extracted core).
 
 **REFOK follows VDD from 0 V at fs.** tb_bmref at fs (27 C, 1.8 V, 10 ms ramp): refok_rise_v = 0.9 mV,
 refok_rise_pct = 0.002 %. The same deck with its waveform written out shows REFOK within 1 mV of VDD
@@ -216,9 +218,11 @@ at W = 16, and pfet_01v8_lvt with L = 8 carries 11 % more per µm at W = 2 than 
 needs more V_GS and the PB copies give more current. A copy of the schematic with the drawn fingers
 (plain ngspice, tt) moved by as much: lowest code +56 mV, step +2.3 mV. In the macro with the extracted
 core the trim step at tt went from 22.43 to 25.17 mV, the search picked code 5 instead of 7 (powerup,
-tt, 1 ms), and the lowest code at ss_cold from 1.370 to 1.408 V (trimreach, no mismatch). Fix not made
-here: the schematic should hold the fingers as drawn (M1, M2 and MC each two W = 8 devices, each PB
-copy two W = 2 devices), which LVS merges either way.
+tt, 1 ms), and the lowest code at ss_cold from 1.370 to 1.408 V (trimreach, no mismatch). The schematic
+now holds the fingers as drawn (M1, M2 and MC each two W = 8 devices, each PB copy two W = 2 devices),
+which LVS merges either way. The codes then sat about 75 mV high (trimreach, no mismatch, tt: 1.368 to
+1.741 V; the search picked code 4), so the base of the string went from 11 units back to 8: tt 1.295 to
+1.666 V, ss_cold 1.345 to 1.679 V, ff_hot 1.231 to 1.654 V, and the search picks code 7 at tt.
 
 **Unused gate contacts of the 0.15 µm switches were below metal1's least area.** Magic's full rules on
 the first build gave 15 met1.6 errors, all on the generator's 0.29 × 0.23 µm gate pads that no wire
@@ -230,3 +234,67 @@ ends of each row, joined by a 36 µm track and a column to the comparator's chan
 reordered (P1 P1B P2B P2, mirrored in the second row), which puts one shared `out` drain in the middle
 of each row, next to the comparator's channel: 12.3 fF, of which 3.3 fF to n1, mostly MC's gate beside
 its drain strips.
+
+## Review repairs
+
+**A trial inherited the decision of the one before.** The production search of the first landing ramped
+VDD from 0 for every trial. Run as the tester runs it (VDD held at 1.475 V, TRIM changed through the ties,
+REARM 10 µs, DET read 40 µs later), the landed netlists gave code 8 with a 10 µs REARM and 7 with a
+100 µs one, and code 8 read "below" right after reading "above" (`trim`, tt, 27 C, schematic). REARM
+forced only `ab`; the comparator node kept its state. REARM now also drives MR, which shorts the gate
+of the stack copy to its source, so the copy is off and `out` is pulled to "below" by the PB copies; MR
+sits with its gate below its source in use, so it puts no leakage on `out`. With the cascode on the
+copy the same bench gives 7 and 7 and reads above, below, above, above, below for k, k + 1, k, 0, k + 1
+at every corner. The search of every bench now runs that sequence on one loaded deck.
+
+**One loaded deck for a sample's trials, and the same die in the next deck.** The search runs on one
+deck with `stop` and `resume` between trials and `alter` on the ties, so a mismatch sample keeps its draw
+through all its trials. The threshold and power-up decks of the same sample are new loads; with the
+same `.option seed` every load drew the same devices (por_vstack at 1.5 V, operating point: n1, n2 and
+out equal to 1e-11 V over two loads and two decks, and different for another seed).
+
+**Release delay on slow edges.** On a 1 ms ramp the decision lands about 9.5 mV above the held-supply
+decision at tt, 2.3 mV on a 10 ms ramp (lag bench of bmref, the detector and the decide Schmitt, code 8,
+schematic), so a slow edge releases early against the 1 ms threshold: 19.0 µs at ff, 70 C, 1.62 V on a
+10 ms ramp. The comparator node `out` carried 19.5 fF at 123 MΩ (τ = 2.4 µs, small-signal at the trip).
+Attempts, each on the same bench at tt (V_rise,1ms − V_rise,10ms):
+1. A cascode between the stack copy and `out` took 20 fF to 9 fF but raised the node's resistance to
+   470 MΩ: 7.2 mV to 6.1 mV. Kept.
+2. A diode-connected lvt pfet on `out`, with PY as a 19:1 mirror of it into a weaker NY: 6.4 mV; the
+   second node then took the lag.
+3. The same with regular-Vt pfets (to keep PY's leakage off `yb` at ff_hot) and mirror ratios of 5 to
+   20: 8.3 to 10.7 mV, and the threshold moved 50 mV up.
+4. 0.2 to 0.8 pF from VDD to PB, to take current from the PB copies on a rising edge: 5.5 to 5.1 mV;
+   the reference's loop undoes most of it.
+5. A weaker NY (half an NB unit), so that PY trips with less swing on `out`: 5.2 mV; not kept, because
+   NY is a whole unit to keep `yb` low during start-up.
+The nA currents against some 10 fF leave the node a time constant of microseconds; a current-gain
+stage of about 100 between `out` and the logic would be needed for 2 mV. The remaining loss is centred
+by the timer (below); the slowest case, a 0.5 V dip recovering over 10 ms to 1.62 V at ff_hot, gives
+18.9 µs and stands in `signoff/pending`.
+
+**The timer's delay spread over the crossings.** The first charge copy (one lvt pfet, W = 0.64, L = 8)
+gave 24.3 µs at ff, 70 C, 1.62 V on a 10 ms ramp and 180.5 µs at ss, 0 C, 1.98 V on a 1 µs ramp
+(powerup, schematic). The copy is now three lvt pfets in series, W = 2.03, L = 8 each, ten times the
+area for matching. The series stack also narrows the spread over corners, since the lower devices sit
+above their wells' potential: the same two cases give 40.2 µs and 186.8 µs at the same charge at tt,
+and the delay at tt moves by 4 % from 1.62 V to 1.98 V (powerup, extracted core). The 40 to 180 µs
+target is missed at both ends by up to 7 µs; the 20 to 200 µs row holds in every case run.
+
+**The start-up bench loaded PB lighter than the macro.** It loaded PB with three unit copies, 48 µm² of
+gate. It now instantiates the whole macro with its ties and measures one added unit copy, so PB, NB
+and REFOK carry their own loads. At ss_cold on a 1 µs ramp late_us went from 5.0 to 8.6 µs. A reference
+that never starts now prints late_us as the length of the run, a failing figure, where it printed
+nothing before.
+
+**`lo` in the 0.5 V dip at ss_cold.** The NOR's pull-down on `outr` (nfet_01v8, W = 0.42, L = 0.15)
+passed 0.23 nA at 0.5 V, ss 0 C, so `ab` fell to 0.18 V only and `lo` stayed at 0.05 V; REFOK stays high
+in the dip, so `rb` gave no second path. NN1 is now nfet_01v8_lvt, W = 1, L = 1: lo_0v5_v = 0.4999 V at
+ss_cold (dips, schematic), 15 pA off at ff_hot. In a 0.25 V dip `lo` still does not re-arm, since the
+restore inverter cannot lift `outr` there; RST is right through `cap` (deepdip, vdip = 0.25).
+
+**A hold figure of 92 % on a clean power-up.** powerup at tt on a 1 ms ramp printed hold_min_pct =
+92.2 with the extracted core. The hold window ends where RST leaves 0.9·VDD for the release, and the
+1 µs step put one sample on the falling edge just above that level; a run of the same deck at 0.2 µs
+steps gives 99.999 %. The figure is what the definition gives, and it never reads below 90 % by that
+edge alone.
