@@ -65,7 +65,7 @@ def seconds(text):
     if text and text[-1] in scale:
         return float(text[:-1]) * scale[text[-1]]
     if not _number(text):
-        raise SpiceError(f"tramp {text!r} is not a time")
+        raise SpiceError(f"{text!r} is not a time")
     return float(text)
 
 

@@ -20,8 +20,8 @@ CASES = [
     ("reference", "startup", {"tramp": "1u"}, ["late_us", "unit_na"], ["ref_startup"]),
     ("reference", "tb_bmref", {}, ["unit_na", "total_na", "startup_na", "running_v", "refok_rise_v",
                                    "refok_rise_pct", "kick_us", "refok_bad_us"], []),
-    ("detector", "trim", {"temp": "27"}, ["code", "vrise_v", "hyst_mv"],
-     ["vrise_trimmed", "vrise_trimmed_tight", "hysteresis"]),
+    ("detector", "trim", {"temp": "27"}, ["code", "code_rearm100", "sequence_ok", "vrise_v", "hyst_mv"],
+     ["vrise_trimmed", "vrise_trimmed_tight", "hysteresis", "rearm_code", "rearm_sequence"]),
     ("detector", "trimstep", {}, ["step_max_mv", "step_min_mv"], ["trim_step"]),
     ("timer", "tb_timer", {}, ["delay_us", "cap_at_release_v", "discharge_ns", "rst_fall_ns", "rst_rise_ns",
                                "follow_min_pct", "hyst_pct_vdd", "itimer_na"], []),
@@ -33,13 +33,16 @@ CASES = [
     ("chain", "powerup", {"tramp": "10m"}, ["code", "vrise_v", "hold_min_pct", "rst_edges", "delay_us",
                                             "det_early"],
      ["por_hold", "por_once", "por_delay", "det_early"]),
-    ("chain", "dips", {}, ["code", "vrise_v", "reasserts", "rst_edges", "delay_1v0_us", "delay_0v5_us",
-                           "cap_0v5_v", "lo_0v5_v"],
-     ["dip_reassert", "dip_once", "dip_delay_1v0", "dip_delay_0v5"]),
+    ("chain", "dips", {"trec": "1u"}, ["code", "vrise_v", "reasserts", "rst_edges", "delay_1v0_us",
+                                       "delay_0v5_us", "cap_0v5_v", "lo_0v5_v", "det_early"],
+     ["dip_reassert", "dip_once", "dip_delay_1v0", "dip_delay_0v5", "det_early_dips"]),
+    ("chain", "dips", {"trec": "10m"}, ["code", "vrise_v", "reasserts", "rst_edges", "delay_1v0_us",
+                                        "delay_0v5_us", "det_early"],
+     ["dip_reassert", "dip_once", "dip_delay_1v0", "dip_delay_0v5", "det_early_dips"]),
 ]
 
 # slowest first, so that two workers end together
-ORDER = {("powerup", "10m"): 0, ("trimstep", ""): 1, ("dips", ""): 2, ("powerup", "1m"): 3}
+ORDER = {("dips", "10m"): 0, ("powerup", "10m"): 1, ("trimstep", ""): 2, ("dips", "1u"): 3, ("powerup", "1m"): 4}
 
 # benches with rows at a set supply
 PIN_VDD = ("powerup", "dips")
@@ -252,7 +255,7 @@ def main(argv=sys.argv[1:]):
             raise SystemExit(f"no crossing {', '.join(sorted(unknown))} in {CONFIG}")
         found = [c for c in found if c["name"] in wanted]
     jobs = [(c, case) for case in CASES for c in found]
-    jobs.sort(key=lambda job: ORDER.get((job[1][1], job[1][2].get("tramp", "")), 9))
+    jobs.sort(key=lambda job: ORDER.get((job[1][1], job[1][2].get("tramp", job[1][2].get("trec", ""))), 9))
     started = time.monotonic()
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
