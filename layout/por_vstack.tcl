@@ -191,13 +191,16 @@ proc small {name type w l x y pl pg pr} {
 }
 
 # string of equal units, a dummy at each end
+# unit length, as in the schematic
+set unit_l 72
 proc string_ {x0 y0 nodes chans} {
     set units [expr {[llength $nodes] - 1}]
     set nx [expr {$units + 2}]
     at $x0 $y0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rstring l 78 nx $nx viagl 100 viagr 100
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rstring l $::unit_l nx $nx viagl 100 viagr 100
     set xr [expr {$x0 + 1.48 + 0.83 * ($nx - 1)}]
-    set pads {{0.595 2.70} {80.59 82.695}}
+    set top [expr {$::unit_l + 2.59}]
+    set pads [list {0.595 2.70} [list $top [expr {$top + 2.105}]]]
     for {set k 0} {$k < $nx} {incr k} { set ux($k) [expr {$x0 + 0.74 + 0.83 * $k}] }
     foreach k [list 0 [expr {$nx - 1}]] rx [list $x0 $xr] {
         foreach pd $pads {
@@ -235,8 +238,8 @@ channel MC 65.3 -0.8
 channel BC -0.8 -0.8
 channel PS 6.0 0
 
-# string: 27 units, n2 down to VSS
-set xr [string_ 0 0 {n2 b1 b2 b3 b4 b5 b6 b7 t3 c1 c2 c3 c4 c5 c6 c7 t2 d1 d2 d3 t1 e1 t0 th h1 h2 h3 VSS} \
+# string: 28 units, n2 down to VSS
+set xr [string_ 0 0 {n2 b1 b2 b3 b4 b5 b6 b7 b8 t3 c1 c2 c3 c4 c5 c6 c7 t2 d1 d2 d3 t1 e1 t0 th h1 h2 h3 VSS} \
     {n2 TC th TC t3 BC t2 BC t1 BC t0 BC}]
 
 # stack and comparator copy, common centroid

@@ -72,118 +72,118 @@ C {devices/lab_pin.sym} 530 -550 0 0 {name=l18_2 lab=PB}
 C {devices/lab_pin.sym} 570 -520 0 1 {name=l19_2 lab=p2m}
 C {devices/lab_pin.sym} 570 -550 0 1 {name=l20_2 lab=VDD}
 T {unit copies of the reference, drawn apart} 250 -640 0 0 0.2 0.2 {}
-T {trim string: equal 78 um units, 23 mV each} 600 -520 0 0 0.3 0.3 {}
-T {base, 8 units: the codes centred on the spread of corners and mismatch} 760 -440 0 0 0.2 0.2 {}
+T {trim string: equal 72 um units, 23 mV each at tt} 600 -520 0 0 0.3 0.3 {}
+T {base, 9 units: the codes centred on the spread of corners and mismatch} 760 -440 0 0 0.2 0.2 {}
 T {TRIM3, 8 units} 760 200 0 0 0.2 0.2 {}
 T {TRIM2, 4 units} 760 840 0 0 0.2 0.2 {}
 T {TRIM1, 2 units} 760 1160 0 0 0.2 0.2 {}
 T {TRIM0, 1 unit} 760 1320 0 0 0.2 0.2 {}
 T {hysteresis, 4 units: 94 mV} 760 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -400 0 0 {name=R1 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -400 0 0 {name=R1 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -430 0 1 {name=l100 lab=n2}
 C {devices/lab_pin.sym} 700 -370 0 1 {name=l101 lab=b1}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -320 0 0 {name=R2 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -320 0 0 {name=R2 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -350 0 1 {name=l103 lab=b1}
 C {devices/lab_pin.sym} 700 -290 0 1 {name=l104 lab=b2}
 C {devices/lab_pin.sym} 680 -320 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -240 0 0 {name=R3 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -240 0 0 {name=R3 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l106 lab=b2}
 C {devices/lab_pin.sym} 700 -210 0 1 {name=l107 lab=b3}
 C {devices/lab_pin.sym} 680 -240 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -160 0 0 {name=R4 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -160 0 0 {name=R4 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -190 0 1 {name=l109 lab=b3}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l110 lab=b4}
 C {devices/lab_pin.sym} 680 -160 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R5 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R5 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -110 0 1 {name=l112 lab=b4}
 C {devices/lab_pin.sym} 700 -50 0 1 {name=l113 lab=b5}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R6 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R6 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l115 lab=b5}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l116 lab=b6}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 80 0 0 {name=R7 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 80 0 0 {name=R7 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 50 0 1 {name=l118 lab=b6}
 C {devices/lab_pin.sym} 700 110 0 1 {name=l119 lab=b7}
 C {devices/lab_pin.sym} 680 80 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=R8 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=R8 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l121 lab=b7}
-C {devices/lab_pin.sym} 700 190 0 1 {name=l122 lab=t3}
+C {devices/lab_pin.sym} 700 190 0 1 {name=l122 lab=b8}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 240 0 0 {name=R9 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 240 0 0 {name=R9 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 210 0 1 {name=l124 lab=t3}
 C {devices/lab_pin.sym} 700 270 0 1 {name=l125 lab=c1}
 C {devices/lab_pin.sym} 680 240 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=R10 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=R10 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 290 0 1 {name=l127 lab=c1}
 C {devices/lab_pin.sym} 700 350 0 1 {name=l128 lab=c2}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l129 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R11 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R11 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 370 0 1 {name=l130 lab=c2}
 C {devices/lab_pin.sym} 700 430 0 1 {name=l131 lab=c3}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 480 0 0 {name=R12 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 480 0 0 {name=R12 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 450 0 1 {name=l133 lab=c3}
 C {devices/lab_pin.sym} 700 510 0 1 {name=l134 lab=c4}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l135 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 560 0 0 {name=R13 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 560 0 0 {name=R13 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 530 0 1 {name=l136 lab=c4}
 C {devices/lab_pin.sym} 700 590 0 1 {name=l137 lab=c5}
 C {devices/lab_pin.sym} 680 560 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=R14 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=R14 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 610 0 1 {name=l139 lab=c5}
 C {devices/lab_pin.sym} 700 670 0 1 {name=l140 lab=c6}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 720 0 0 {name=R15 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 720 0 0 {name=R15 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 690 0 1 {name=l142 lab=c6}
 C {devices/lab_pin.sym} 700 750 0 1 {name=l143 lab=c7}
 C {devices/lab_pin.sym} 680 720 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R16 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R16 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 770 0 1 {name=l145 lab=c7}
 C {devices/lab_pin.sym} 700 830 0 1 {name=l146 lab=t2}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 880 0 0 {name=R17 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 880 0 0 {name=R17 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 850 0 1 {name=l148 lab=t2}
 C {devices/lab_pin.sym} 700 910 0 1 {name=l149 lab=d1}
 C {devices/lab_pin.sym} 680 880 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 960 0 0 {name=R18 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 960 0 0 {name=R18 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l151 lab=d1}
 C {devices/lab_pin.sym} 700 990 0 1 {name=l152 lab=d2}
 C {devices/lab_pin.sym} 680 960 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1040 0 0 {name=R19 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1040 0 0 {name=R19 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1010 0 1 {name=l154 lab=d2}
 C {devices/lab_pin.sym} 700 1070 0 1 {name=l155 lab=d3}
 C {devices/lab_pin.sym} 680 1040 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1120 0 0 {name=R20 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1120 0 0 {name=R20 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1090 0 1 {name=l157 lab=d3}
 C {devices/lab_pin.sym} 700 1150 0 1 {name=l158 lab=t1}
 C {devices/lab_pin.sym} 680 1120 0 0 {name=l159 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1200 0 0 {name=R21 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1200 0 0 {name=R21 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1170 0 1 {name=l160 lab=t1}
 C {devices/lab_pin.sym} 700 1230 0 1 {name=l161 lab=e1}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l162 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1280 0 0 {name=R22 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1280 0 0 {name=R22 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1250 0 1 {name=l163 lab=e1}
 C {devices/lab_pin.sym} 700 1310 0 1 {name=l164 lab=t0}
 C {devices/lab_pin.sym} 680 1280 0 0 {name=l165 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1360 0 0 {name=R23 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1360 0 0 {name=R23 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1330 0 1 {name=l166 lab=t0}
 C {devices/lab_pin.sym} 700 1390 0 1 {name=l167 lab=th}
 C {devices/lab_pin.sym} 680 1360 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1440 0 0 {name=R24 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1440 0 0 {name=R24 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1410 0 1 {name=l169 lab=th}
 C {devices/lab_pin.sym} 700 1470 0 1 {name=l170 lab=h1}
 C {devices/lab_pin.sym} 680 1440 0 0 {name=l171 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1520 0 0 {name=R25 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1520 0 0 {name=R25 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1490 0 1 {name=l172 lab=h1}
 C {devices/lab_pin.sym} 700 1550 0 1 {name=l173 lab=h2}
 C {devices/lab_pin.sym} 680 1520 0 0 {name=l174 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1600 0 0 {name=R26 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1600 0 0 {name=R26 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1570 0 1 {name=l175 lab=h2}
 C {devices/lab_pin.sym} 700 1630 0 1 {name=l176 lab=h3}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l177 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1680 0 0 {name=R27 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1680 0 0 {name=R27 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1650 0 1 {name=l178 lab=h3}
 C {devices/lab_pin.sym} 700 1710 0 1 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 680 1680 0 0 {name=l180 lab=VSS}
@@ -262,3 +262,7 @@ C {devices/lab_pin.sym} 230 -400 0 0 {name=lcc2 lab=VDD}
 C {devices/lab_pin.sym} 270 -370 0 1 {name=lcc3 lab=outc}
 C {devices/lab_pin.sym} 270 -400 0 1 {name=lcc4 lab=VSS}
 T {cascode: MC's drain capacitance off out} 300 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 160 0 0 {name=R28 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 130 0 1 {name=lr28a lab=b8}
+C {devices/lab_pin.sym} 900 190 0 1 {name=lr28b lab=t3}
+C {devices/lab_pin.sym} 880 160 0 0 {name=lr28c lab=VSS}

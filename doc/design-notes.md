@@ -298,3 +298,9 @@ restore inverter cannot lift `outr` there; RST is right through `cap` (deepdip, 
 1 µs step put one sample on the falling edge just above that level; a run of the same deck at 0.2 µs
 steps gives 99.999 %. The figure is what the definition gives, and it never reads below 90 % by that
 edge alone.
+
+**The trim step at ff_hot sat 1.3 mV under its limit.** With the drawn fingers the trip current rose
+by about 11 %, and each 78 µm unit with it: trim step 28.7 mV at ff_hot, 25.7 mV at tt (CI run with
+the extracted core). The units are now 72 µm long and the base has 9 of them: trimstep at ff_hot
+26.7 mV; trimreach without mismatch, lowest and highest codes, tt 1.296 and 1.637 V, ss_cold 1.346 and
+1.654 V, ff_hot 1.231 and 1.622 V (`signoff sim`, extracted core).
