@@ -1,14 +1,22 @@
 SCHEMATICS := $(wildcard xschem/por_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# benches start python3 from PATH: the virtual environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SIGNOFF := signoff/andonreset.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: netlist layout sim test pytest signoff crossings
+.PHONY: netlist layout venv sim test pytest signoff crossings plots
 
 netlist: $(NETLISTS)
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: tools/venv.sh
+	tools/venv.sh $(VENV)
 
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.sh
 	tools/netlist.sh $* build/xschem
@@ -25,19 +33,24 @@ build/layout/por_vstack.mag: layout/por_vstack.tcl
 doc/por_vstack.png: build/layout/por_vstack.mag tools/layout_png.py
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/por_vstack.gds $@
 
-# the whole macro at typical: 1 ms power-up, then the two dips
-sim: netlist layout
-	signoff sim $(SIGNOFF) powerup --corner tt --at tramp=1m
-	signoff sim $(SIGNOFF) dips --corner tt
+# the whole macro at typical: 1 ms power-up, then the two dips, and their waveforms
+sim: venv netlist layout
+	signoff sim $(SIGNOFF) powerup --corner tt --at tramp=1m --samples 0
+	signoff sim $(SIGNOFF) dips --corner tt --samples 0
+	$(PYTHON) tools/sim_png.py build/sim.png
 
 # each block's shortest bench at the corner crossings, outside CI: doc/crossings.md
-crossings: netlist
+crossings: venv netlist
 	$(PYTHON) tools/crossings.py
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout
+signoff: venv netlist layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff
+
+# the datasheet's curves from runs at tt, ss_cold and ff_hot, outside CI: doc/*.png, doc/curves.md
+plots: venv netlist layout
+	$(PYTHON) tools/plots.py

@@ -255,6 +255,15 @@ def trimmed(corner):
     return session, code, held.trials, vrise, vfall
 
 
+def keep_wave(corner, name, columns):
+    # the run's waveforms beside its deck, for the plots of make sim
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[key], dtype=float) for key in names])
+    path = os.path.join(corner.folder, f"wave_{name}.txt")
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.6e")
+    return path
+
+
 def show(name, value):
     if not np.isfinite(value):
         raise SpiceError(f"figure {name} is {value}")

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from andonreset import measure
-from andonreset.bench import Corner, deck, seconds, show, tran, trimmed, write
+from andonreset.bench import Corner, deck, keep_wave, seconds, show, tran, trimmed, write
 
 POWERUP = 1e-3
 DIP1 = 1.5e-3
@@ -38,6 +38,7 @@ def main():
     vdd, det, rst = session.vector("vdd"), session.vector("det"), session.vector("rst")
     cap, lo = session.vector("xmacro.cap"), session.vector("xmacro.lo")
     session.close()
+    keep_wave(corner, "dips", {"time": t, "vdd": vdd, "det": det, "rst": rst, "cap": cap, "lo": lo})
     figures = measure.dips(t, vdd, rst, vrise, DIP1, DIP2, missing_release="fail")
 
     # inside the second dip, just before VDD recovers

@@ -1,7 +1,7 @@
 import sys
 
 from andonreset import measure
-from andonreset.bench import Corner, deck, seconds, show, tran, trimmed, write
+from andonreset.bench import Corner, deck, keep_wave, seconds, show, tran, trimmed, write
 from andonreset.spice import SpiceError
 
 SETTLE = 500e-6
@@ -22,6 +22,7 @@ def main():
     session.load(write(corner, "powerup.sp", text))
     t = tran(session, stop, min(tramp / 20, 1e-6))
     vdd, det, rst = session.vector("vdd"), session.vector("det"), session.vector("rst")
+    keep_wave(corner, "powerup", {"time": t, "vdd": vdd, "det": det, "rst": rst})
     figures = measure.powerup(t, vdd, rst, vrise)
     release = figures["release"]
     if stop < release + 1e-3:

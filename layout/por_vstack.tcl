@@ -241,26 +241,29 @@ channel PS 6.0 0
 # string: 28 units, n2 down to VSS
 set xr [string_ 0 0 {n2 b1 b2 b3 b4 b5 b6 b7 b8 t3 c1 c2 c3 c4 c5 c6 c7 t2 d1 d2 d3 t1 e1 t0 th h1 h2 h3 VSS} \
     {n2 TC th TC t3 BC t2 BC t1 BC t0 BC}]
+# everything else starts a fixed gap right of the string, so the string's length moves it
+set x0 [expr {$xr + 4.45}]
+proc rx {d} { return [expr {$::x0 + $d}] }
 
 # stack and comparator copy, common centroid
-row st nfet_01v8 8 4 30.0 78.505 {X M1- M2- MC+ MC- M2+ M1+ X} VSS {n2 VSS} TC SC
+row st nfet_01v8 8 4 [rx 0] 78.505 {X M1- M2- MC+ MC- M2+ M1+ X} VSS {n2 VSS} TC SC
 # pb copies, common centroid; second row shifted clear of the first's wires
-row pa pfet_01v8_lvt 2 8 30.0 67.97 {X P1+ P1B+ P2B- P2- X} VDD {} SC MC out
-row pc pfet_01v8_lvt 2 8 30.6 59.47 {X P2+ P2B+ P1B- P1- X} VDD {VDD out p1m p2m PB} MC MC
+row pa pfet_01v8_lvt 2 8 [rx 0] 67.97 {X P1+ P1B+ P2B- P2- X} VDD {} SC MC out
+row pc pfet_01v8_lvt 2 8 [rx 0.6] 59.47 {X P2+ P2B+ P1B- P1- X} VDD {VDD out p1m p2m PB} MC MC
 
 # name type w l x y left gate right
-small MCC nfet_01v8    0.42 1    76.0  78.5 {out SC} {VDD SC}   {outc SC}
-small PY pfet_01v8_lvt 0.42 2    79.6  78.5 {VDD SC} {out SC}   {YB TC}
-small MR nfet_01v8     0.42 2    84.4  78.5 {n1 SC}  {REARM PT} {n2 TC}
-small NY nfet_01v8_lvt 2    8    92.4  78.5 {YB TC}  {NB PT}    {VSS TC}
-small S3 nfet_01v8     2    0.15 31.0  2.3  {t3 BC}  {TB3 PS}   {t2 BC}
-small S2 nfet_01v8     2    0.15 32.58 2.3  {t2 BC}  {TB2 PS}   {t1 BC}
-small S1 nfet_01v8     2    0.15 34.16 2.3  {t1 BC}  {TB1 PS}   {t0 BC}
-small S0 nfet_01v8     2    0.15 35.74 2.3  {t0 BC}  {TB0 PS}   {th BC}
-small SH nfet_01v8     2    0.15 37.32 2.3  {th BC}  {HB PS}    {VSS BC}
+small MCC nfet_01v8    0.42 1    [rx 46]   78.5 {out SC} {VDD SC}   {outc SC}
+small PY pfet_01v8_lvt 0.42 2    [rx 49.6]  78.5 {VDD SC} {out SC}   {YB TC}
+small MR nfet_01v8     0.42 2    [rx 54.4]  78.5 {n1 SC}  {REARM PT} {n2 TC}
+small NY nfet_01v8_lvt 2    8    [rx 62.4]  78.5 {YB TC}  {NB PT}    {VSS TC}
+small S3 nfet_01v8     2    0.15 [rx 1]    2.3  {t3 BC}  {TB3 PS}   {t2 BC}
+small S2 nfet_01v8     2    0.15 [rx 2.58] 2.3  {t2 BC}  {TB2 PS}   {t1 BC}
+small S1 nfet_01v8     2    0.15 [rx 4.16] 2.3  {t1 BC}  {TB1 PS}   {t0 BC}
+small S0 nfet_01v8     2    0.15 [rx 5.74] 2.3  {t0 BC}  {TB0 PS}   {th BC}
+small SH nfet_01v8     2    0.15 [rx 7.32] 2.3  {th BC}  {HB PS}    {VSS BC}
 
 # columns; VSS also on the string's ring
-foreach {net x a b} [list th [expr {$xr + 1.0}] TC BC  VSS $xr TC BC  VDD 88.7 SC MC] {
+foreach {net x a b} [list th [expr {$xr + 1.0}] TC BC  VSS $xr TC BC  VDD [rx 58.7] SC MC] {
     set ya [track $a $net $x]
     set yb [track $b $net $x]
     via $x $ya

@@ -304,3 +304,11 @@ by about 11 %, and each 78 µm unit with it: trim step 28.7 mV at ff_hot, 25.7 m
 the extracted core). The units are now 72 µm long and the base has 9 of them: trimstep at ff_hot
 26.7 mV; trimreach without mismatch, lowest and highest codes, tt 1.296 and 1.637 V, ss_cold 1.346 and
 1.654 V, ff_hot 1.231 and 1.622 V (`signoff sim`, extracted core).
+
+**The planted segment fault shorted VDD to VSS in the layout.** With the 72 µm units the patched
+string of 32 units grew 3.3 µm wider, and its VSS and th columns ran into the device rows that the
+script placed at a fixed x = 30 µm: the CI run's fault_trim_segment could not extract por_vstack ("the
+ports VDD and VSS are shorted"), so the fault was not caught. The script now places every device a
+fixed gap (4.45 µm) right of the string's end, so a longer or shorter string moves them; the product
+layout is unchanged (the .mag files of both scripts differ only in their time stamps), and both
+layout patches were made again against the new script.
