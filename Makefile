@@ -5,8 +5,9 @@ PYTHON ?= python3
 SIGNOFF := signoff/andonreset.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+SAR_GDS := build/flow/results/sky130hd/por_trim_sar/base/6_final.gds
 
-.PHONY: netlist layout sim test pytest signoff crossings
+.PHONY: netlist layout sim test pytest signoff crossings flow
 
 netlist: $(NETLISTS)
 
@@ -24,6 +25,17 @@ build/layout/por_vstack.mag: layout/por_vstack.tcl
 # picture of the layout, committed
 doc/por_vstack.png: build/layout/por_vstack.mag tools/layout_png.py
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/por_vstack.gds $@
+
+# the trim controller through the stock OpenROAD flow, then timed at both corners: build/flow
+flow:
+	flow/run.sh build/flow
+
+$(SAR_GDS): rtl/por_trim_sar.sv flow/config.mk flow/por_trim_sar.sdc flow/run.sh flow/sta.tcl
+	flow/run.sh build/flow
+
+# picture of the routed controller, committed
+doc/por_trim_sar.png: $(SAR_GDS) flow/layout_png.py
+	$(KLAYOUT_PYTHON) flow/layout_png.py $(SAR_GDS) $@
 
 # the whole macro at typical: 1 ms power-up, then the two dips
 sim: netlist layout

@@ -304,3 +304,20 @@ by about 11 %, and each 78 µm unit with it: trim step 28.7 mV at ff_hot, 25.7 m
 the extracted core). The units are now 72 µm long and the base has 9 of them: trimstep at ff_hot
 26.7 mV; trimreach without mismatch, lowest and highest codes, tt 1.296 and 1.637 V, ss_cold 1.346 and
 1.654 V, ff_hot 1.231 and 1.622 V (`signoff sim`, extracted core).
+
+## Trim controller flow (por_trim_sar)
+
+**No worst slack for one corner in a two-corner session.** The first timing script loaded the slow and fast
+Liberty in one OpenSTA session and asked for each corner's worst slack; the OpenROAD build here (26Q2) has no
+such command (`sta::worst_slack_corner` is gone and `report_worst_slack` takes no corner), and the script
+stopped (`flow/run.sh`, first try). `flow/sta.tcl` now runs once for each corner with that corner's Liberty
+alone, as sign-off times. On the routed block (`make flow`, extracted parasitics of the final database), it
+gives setup 797.30 ns at slow and hold 0.159 ns at fast; the flow's own two-corner report gives 797.30 ns and
+0.157 ns.
+
+**A clean route leaves an empty violation report.** The detailed router writes `5_route_drc.rpt` empty when no
+violation is left, so an empty report alone cannot be told from a lost or cut one. `andonreset.sarflow` reads
+the router's own count (`detailedroute__route__drc_errors` in `5_2_route.json`) and requires the report to list
+the same number, each violation as three lines of the known form. The flow stopped after the first router
+iteration (`DETAILED_ROUTE_END_ITERATION=1`, on the database of `make flow`) left two met1 spacing
+violations, listed in both; that report is a test case beside the clean one.
