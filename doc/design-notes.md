@@ -312,3 +312,20 @@ ports VDD and VSS are shorted"), so the fault was not caught. The script now pla
 fixed gap (4.45 µm) right of the string's end, so a longer or shorter string moves them; the product
 layout is unchanged (the .mag files of both scripts differ only in their time stamps), and both
 layout patches were made again against the new script.
+
+## Trim controller flow (por_trim_sar)
+
+**No worst slack for one corner in a two-corner session.** The first timing script loaded the slow and fast
+Liberty in one OpenSTA session and asked for each corner's worst slack; the OpenROAD build here (26Q2) has no
+such command (`sta::worst_slack_corner` is gone and `report_worst_slack` takes no corner), and the script
+stopped (`flow/run.sh`, first try). `flow/sta.tcl` now runs once for each corner with that corner's Liberty
+alone, as sign-off times. On the routed block (`make flow`, extracted parasitics of the final database), it
+gives setup 797.30 ns at slow and hold 0.159 ns at fast; the flow's own two-corner report gives 797.30 ns and
+0.157 ns.
+
+**A clean route leaves an empty violation report.** The detailed router writes `5_route_drc.rpt` empty when no
+violation is left, so an empty report alone cannot be told from a lost or cut one. `andonreset.sarflow` reads
+the router's own count (`detailedroute__route__drc_errors` in `5_2_route.json`) and requires the report to list
+the same number, each violation as three lines of the known form. The flow stopped after the first router
+iteration (`DETAILED_ROUTE_END_ITERATION=1`, on the database of `make flow`) left two met1 spacing
+violations, listed in both; that report is a test case beside the clean one.
