@@ -34,6 +34,11 @@ sim: netlist layout
 crossings: netlist
 	$(PYTHON) tools/crossings.py
 
+# the trim controller's self-checking bench alone, in Icarus
+.PHONY: sarbench
+sarbench:
+	SIGNOFF_DIR=build/sarbench $(PYTHON) -m andonreset.sarbench
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

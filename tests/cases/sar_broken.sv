@@ -1,0 +1,2 @@
+module por_trim_sar (input logic clk;
+endmodule

@@ -304,3 +304,20 @@ by about 11 %, and each 78 µm unit with it: trim step 28.7 mV at ff_hot, 25.7 m
 the extracted core). The units are now 72 µm long and the base has 9 of them: trimstep at ff_hot
 26.7 mV; trimreach without mismatch, lowest and highest codes, tt 1.296 and 1.637 V, ss_cold 1.346 and
 1.654 V, ff_hot 1.231 and 1.622 V (`signoff sim`, extracted core).
+
+## Trim controller (por_trim_sar)
+
+**The detector's model would not compile.** Icarus 13 stopped on `sorry: Overriding the default
+variable lifetime is not yet supported` (first `make sarbench`): the model kept each trial's number in
+an automatic variable declared inside a static `always` block, to let only the latest REARM fall
+settle. The wait is now an automatic task started with `fork ... join_none`, given the trial number
+as an argument.
+
+**No failure of the controller was found.** The RTL as committed passed the self-checking bench at
+its first run (`signoff sim signoff/andonreset.toml sarbench`: failures 0, cases 29,
+reset_unknown_bits 0), so it was not changed. To see that the bench can fail, eight edits of the RTL
+were run through it by hand, outside CI: the inverted DET polarity (45 failures, the planted fault
+fault_sar_polarity), a decision one cycle later or earlier (2 failures each, the two settling cases
+on that side of the sampling edge), one synchroniser stage (2), a 9-cycle REARM (89), no REARM pulse
+after the first trial (75, TRIM moving while REARM was low), done one trial early (45), and TRIM left
+out of reset (69 failures, 321 unknown output bits).
