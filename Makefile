@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SAR_GDS := build/flow/results/sky130hd/por_trim_sar/base/6_final.gds
 
-.PHONY: netlist layout venv sim test pytest signoff crossings plots flow
+.PHONY: netlist layout venv sim test pytest signoff crossings plots flow sarbench
 
 netlist: $(NETLISTS)
 
@@ -54,6 +54,10 @@ sim: venv netlist layout
 # each block's shortest bench at the corner crossings, outside CI: doc/crossings.md
 crossings: venv netlist
 	$(PYTHON) tools/crossings.py
+
+# the trim controller's self-checking bench alone, in Icarus
+sarbench: venv
+	SIGNOFF_DIR=build/sarbench $(PYTHON) -m andonreset.sarbench
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
