@@ -22,15 +22,22 @@ RAMPS = ("1u", "10u", "100u", "1m", "10m")
 CODE_LINE = re.compile(r"^code (\d+): vrise ([0-9.]+) V$")
 
 
+MISSES = []
+
+
 def sim(bench, corner, at=None):
+    # a missed row is recorded with the curves; a run that gave no value stops the script
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     if at:
         command += ["--at", at]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    text = done.stdout.decode(errors="replace")
-    if done.returncode != 0:
-        sys.exit(f"{' '.join(command)} exited {done.returncode}:\n{text[-2000:]}")
+    lines = done.stdout.decode(errors="replace").splitlines()
+    missed = [line.strip() for line in lines if line.startswith("row ") and ", missed" in line]
+    broken = [line.strip() for line in lines if line.startswith("row ") and "not measured" in line]
+    if broken or (done.returncode != 0 and not missed):
+        sys.exit(f"{' '.join(command)} exited {done.returncode}:\n" + "\n".join((broken or lines)[-20:]))
+    MISSES.extend(f"`{' '.join(command)}`: {line}" for line in missed)
     return " ".join(command)
 
 
@@ -40,6 +47,32 @@ def log(bench, folder, name):
         sys.exit(f"no {path}")
     with open(path) as f:
         return f.read().splitlines()
+
+
+def value(text):
+    scale = {"n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if text and text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+def folder(bench, corner, param, wanted):
+    # signoff names a run folder CORNER_PARAM_VALUE, the value as it formats it
+    root = f"build/signoff/andonreset.sim.{bench}/spec/{bench}"
+    prefix = f"{corner}_{param}_"
+    found = []
+    for name in os.listdir(root):
+        if not name.startswith(prefix):
+            continue
+        try:
+            got = value(name[len(prefix):])
+        except ValueError:
+            continue  # a row's run with more parameters than this one
+        if abs(got - value(wanted)) <= 1e-9 * max(1.0, abs(value(wanted))):
+            found.append(name)
+    if len(found) != 1:
+        sys.exit(f"{root}: {len(found)} run folders for {corner} {param} = {wanted}")
+    return found[0]
 
 
 def run_figures(bench, folder):
@@ -54,7 +87,7 @@ def transfer():
     for corner in CORNERS:
         runs.append(sim("trimstep", corner))
         levels = {}
-        for line in log("trimstep", corner, "run.log"):
+        for line in log("trimstep", corner, "post.log"):
             match = CODE_LINE.match(line.strip())
             if match:
                 levels[int(match.group(1))] = float(match.group(2))
@@ -68,7 +101,7 @@ def temperature():
     curves, codes, runs = {}, {}, []
     for corner in CORNERS:
         runs.append(sim("trim", corner, "temp=" + ",".join(str(t) for t in TEMPS)))
-        values = [run_figures("trim", f"{corner}_temp_{t}") for t in TEMPS]
+        values = [run_figures("trim", folder("trim", corner, "temp", str(t))) for t in TEMPS]
         curves[corner] = [v["vrise_v"] for v in values]
         codes[corner] = int(values[0]["code"])
     return curves, codes, runs
@@ -78,7 +111,7 @@ def delays():
     curves, runs = {}, []
     for corner in CORNERS:
         runs.append(sim("powerup", corner, "tramp=" + ",".join(RAMPS)))
-        curves[corner] = [run_figures("powerup", f"{corner}_tramp_{r}")["delay_us"] for r in RAMPS]
+        curves[corner] = [run_figures("powerup", folder("powerup", corner, "tramp", r))["delay_us"] for r in RAMPS]
     return curves, runs
 
 
@@ -140,6 +173,8 @@ def main():
     lines += ["", "## Release delay against ramp time (bench powerup, us)", "",
               "| corner | " + " | ".join(RAMPS) + " |", "|---|" + "---|" * len(RAMPS)]
     lines += [f"| {c} | " + " | ".join(f"{v:.1f}" for v in delay[c]) + " |" for c in CORNERS]
+    lines += ["", "## Rows missed in these runs", ""]
+    lines += [f"- {line}" for line in MISSES] or ["- none"]
     lines += ["", "## Runs", ""] + [f"- `{run}`" for run in trans_runs + temp_runs + delay_runs]
     with open("doc/curves.md", "w") as f:
         f.write("\n".join(lines) + "\n")
