@@ -6,7 +6,7 @@ SIGNOFF := signoff/andonreset.toml
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: netlist layout sim test pytest signoff crossings
+.PHONY: netlist layout sim test pytest signoff crossings ramps yield
 
 netlist: $(NETLISTS)
 
@@ -33,6 +33,13 @@ sim: netlist layout
 # each block's shortest bench at the corner crossings, outside CI: doc/crossings.md
 crossings: netlist
 	$(PYTHON) tools/crossings.py
+
+# the model's long records, outside CI: doc/ramps.md and doc/yield.md
+ramps: netlist layout
+	$(PYTHON) -m model.ramps
+
+yield: netlist layout
+	$(PYTHON) -m model.trimyield
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,4 @@
-"""Command bench `model`: block simulations at the corner, the model's parameters fitted to them,
-and the model's rising threshold on a 1 ms ramp against the whole macro's at three codes."""
+# command bench model: block simulations at the corner, the model fitted to them, and the macro beside it
 import os
 import sys
 import time

@@ -1,14 +1,11 @@
-"""Block simulations that give the model its parameters, each a plain ngspice deck run in batch.
-
-Every deck instantiates por_bmref and then por_vstack first, in the macro's order, so that a
-mismatch sample draws the same devices in each of them.
-"""
+# block simulations for the model's parameters, plain ngspice decks run in batch
+# every deck places por_bmref, then por_vstack, first: a mismatch seed draws the same devices in each
 import os
 
 import numpy as np
 
 from andonreset import measure
-from andonreset.bench import BITS, TOP, bits, deck, pwl, write
+from andonreset.bench import BITS, bits, deck, pwl
 from andonreset.spice import SpiceError, read_wrdata, run_batch
 
 TAPS = ("n1", "n2", "t3", "t2", "t1", "t0", "th")
@@ -18,6 +15,8 @@ TRIP_FINE = 8e-3
 TRIP_STEP = 0.2e-3
 LAG_BEFORE = 0.08
 LAG_AFTER = 0.06
+LAG_BELOW = 0.03
+LAG_MAX_STEP = 5e-6
 LAG_STEP = 0.2e-3
 TIMER_START = 150e-6
 TIMER_RUN = 350e-6
@@ -185,7 +184,8 @@ def lag(corner, header, code, held_rise, held_fall, slopes):
     out = {}
     tag = _tag(header)
     for slope in slopes:
-        v_a = held_rise - LAG_BEFORE
+        # below the falling threshold first: an early decision of the start-up is undone there
+        v_a = min(held_rise - LAG_BEFORE, held_fall - LAG_BELOW)
         v_b = held_rise + LAG_AFTER
         v_c = held_fall - LAG_AFTER
         t_a = 100e-6
@@ -194,11 +194,13 @@ def lag(corner, header, code, held_rise, held_fall, slopes):
         t_d = t_c + 20e-6
         t_e = t_d + (v_b - v_c) / slope
         supply = [(0, 0), (t_a, v_a), (t_b, v_a), (t_c, v_b), (t_d, v_b), (t_e, v_c)]
-        step = min(LAG_STEP / slope, 1e-6)
+        step = min(LAG_STEP / slope, LAG_MAX_STEP)
         text = _path_deck(corner, header, code, supply, t_e, step)
-        folder, _ = _run(corner, f"lag_{tag}_{slope:.4g}", text)
+        folder, _ = _run(corner, f"lag_{tag}_code{code}_{slope:.4g}", text)
         data = read_wrdata(os.path.join(folder, "path.txt"), ["v(vdd)", "v(det)"])
         t, vdd, det = data["time"], data["v(vdd)"], data["v(det)"]
+        if np.interp(t_b, t, det) > np.interp(t_b, t, vdd) / 2:
+            raise SpiceError(f"lag at {slope:g} V/s: DET is high at {v_a:.4f} V, before the slow ramp")
         try:
             rise = measure.threshold(t, vdd, det, rising=True, start=t_b)
             fall = measure.threshold(t, vdd, det, rising=False, start=t_d)

@@ -1,4 +1,4 @@
-"""Model parameters fitted to the block simulations of model.blocks."""
+# model parameters fitted to the block simulations
 import numpy as np
 from scipy.optimize import least_squares
 

@@ -1,4 +1,4 @@
-"""One corner's model parameters from its block simulations, and their record."""
+# a corner's model parameters from its block simulations, and their record
 import json
 import math
 from dataclasses import asdict

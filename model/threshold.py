@@ -1,14 +1,8 @@
-"""The detector's threshold and the release delay, as equations.
+"""the detector's threshold and the release delay
 
     V_rise(code, T, S) = N·V_GS(I_t, T) + I_t·R_trim(code, T) + ΔV_ramp(S)
     V_fall(code, T, S) = N·V_GS(I_t, T) + I_t·(R_trim(code, T) − R_h + R_h ∥ R_on,h) − ΔV_ramp,fall(S)
     t_release          = ΔV_ramp(S)/S + C·V_T+/I_charge + t_lat     (after the held threshold's crossing)
-
-I_t is the current in the string at the comparator's decision: the stack's own current and that of
-its 1:1 comparator copy, whose source is the top of the string too. So V_GS below is tabulated
-against the string current, and each device's source sits on the one below it (body effect).
-I_t is the reference's current as the comparator's PB copies deliver it, read at the trip; it rises a
-little with the supply at the trip, V.
 
     V_GS(I, V_S)   = V_0 + (m_0 + m_1·V_S)·ln(I / I_0) + γ·(√(φ + V_S) − √φ)
     I_t(V)         = I_t0·(1 + λ·(V − V_t0))
@@ -16,9 +10,10 @@ little with the supply at the trip, V.
     ΔV_ramp(S)     = √(2·Q_c·r_t·S) + S·t_c,   r_t = dV/dI_t at the trip
     I_charge(V)    = I_c0·(1 + κ·(V − V_c0)),   V_T+(V) = V_T0 + μ·(V − V_c0)
 
-Q_c is the charge the comparator node moves to decide; r_t turns the supply's slope into the
-imbalance current that moves it. All parameters come from block simulations (model.blocks), fitted
-in model.fit; none is typed in.
+I_t is the string's current at the decision: the stack's own and its 1:1 comparator copy's, whose
+source is the top of the string too, so V_GS is taken against the string current. Each stack device's
+source sits on the one below it (body effect). Q_c is the charge the comparator node moves to decide;
+r_t turns the supply's slope into the imbalance current that moves it. S is the supply's slope.
 """
 import math
 from dataclasses import dataclass, fields

@@ -1,4 +1,3 @@
-import json
 import math
 import os
 import shutil
