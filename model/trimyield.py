@@ -5,6 +5,7 @@ import concurrent.futures
 import datetime
 import os
 import re
+import subprocess
 import sys
 import time
 
@@ -23,6 +24,8 @@ SEED = 20240601
 WINDOW = (1.35, 1.60)
 TIGHT = (1.45, 1.55)
 HYST = (60e-3, 200e-3)
+MACRO_SAMPLES = 20
+MACRO_OUT = os.path.join(OUT, "trim_mc")
 
 
 def sample_header(folder, seed):
@@ -159,11 +162,49 @@ def corner_result(name, nominal_data, sample_data, count):
             "drawn": summary(drawn), "offset_spread_mv": 1e3 * max(spreads)}
 
 
+def macro_samples(workers, count):
+    """the project's trim bench on the whole macro with mismatch at tt: code and V_rise of each sample"""
+    line = ["signoff", "sim", "-j", str(workers), "--samples", str(count), "--out", MACRO_OUT, runs.CONFIG, "trim",
+            "--corner", "tt"]
+    subprocess.run(line, cwd=runs.ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    out = {}
+    for k in range(1, count + 1):
+        out[k] = {}
+        for temp in TEMPS:
+            folder = os.path.join(runs.ROOT, MACRO_OUT, "spec", "trim", f"tt_temp_{temp}_sample_{k}")
+            try:
+                with open(os.path.join(folder, "header.spice")) as f:
+                    header = f.read()
+                with open(os.path.join(folder, "command.log")) as f:
+                    text = f.read()
+            except OSError as error:
+                raise th.ModelError(f"transistor sample {k} at {temp} C: {error}") from None
+            if not re.search(rf"(?m)^\.option seed={k}\s*$", header):
+                raise th.ModelError(f"{folder}: not seed {k}")
+            found = {name: re.search(rf"(?m)^{name} = (\S+)$", text) for name in ("code", "vrise_v")}
+            if not all(found.values()):
+                raise th.ModelError(f"{folder}: no code or vrise_v")
+            out[k]["code"] = int(float(found["code"].group(1)))
+            out[k][temp] = float(found["vrise_v"].group(1))
+    return " ".join(line), out
+
+
+def beside_macro(nominal_data, sample_data, macro):
+    """the model's samples of the same seeds, die by die"""
+    nominal = {t: die_at(nominal_data[str(t)]) for t in TEMPS}
+    lags = {t: nominal[t].lag for t in TEMPS}
+    rows = []
+    for k, m in macro.items():
+        code, rise, _ = thresholds({t: die_at(sample_data[k - 1][str(t)]) for t in TEMPS}, lags)
+        rows.append((k, m["code"], code, [(m[t], rise[t]) for t in TEMPS]))
+    return rows
+
+
 def fmt_range(a):
     return f"{a.min():.4f} to {a.max():.4f}"
 
 
-def write_doc(args, results, failures, seconds, commit, bench_lines):
+def write_doc(args, results, failures, seconds, commit, bench_lines, compare=None):
     lines = [
         "# Trim yield from the model",
         "",
@@ -219,6 +260,20 @@ def write_doc(args, results, failures, seconds, commit, bench_lines):
     lines += [f"- {line}" for line in bench_lines]
     for name, error in failures.items():
         lines.append(f"- {name}: failed: {error}")
+    if compare:
+        line, rows = compare
+        worst = max(abs(a - b) for _, _, _, pairs in rows for a, b in pairs)
+        same = sum(1 for _, a, b, _ in rows if a == b)
+        lines += ["", "## The model beside the transistors' own mismatch samples", "",
+                  f"The project's trim bench with mismatch at tt (`{line}`: the production search on the whole "
+                  f"macro, then 1 ms ramps at 0, 27 and 70 C) draws its sample k with `.option seed` = k too, and "
+                  f"its decks place por_bmref and por_vstack first, so its sample k is the model's sample k. The "
+                  f"same code in {same} of {len(rows)} samples; the model's rising threshold within "
+                  f"{1e3 * worst:.1f} mV of the transistors' at every temperature.", "",
+                  "| sample | code, transistors | code, model | V_rise at 0 C, transistors / model (V) | at 27 C | at 70 C |",
+                  "|---|---|---|---|---|---|"]
+        for k, a, b, pairs in rows:
+            lines.append(f"| {k} | {a} | {b} | " + " | ".join(f"{x:.4f} / {y:.4f}" for x, y in pairs) + " |")
     with open(os.path.join(runs.ROOT, DOC), "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -261,8 +316,16 @@ def main(argv=sys.argv[1:]):
                                           [extracted[name, k] for k in range(1, args.samples + 1)], args.dies)
         except th.ModelError as error:
             failures[name] = str(error)
+    compare = None
+    if "tt" in results and args.samples >= MACRO_SAMPLES:
+        try:
+            line, macro = macro_samples(workers, MACRO_SAMPLES)
+            compare = line, beside_macro(extracted["tt", 0], [extracted["tt", k] for k in range(1, args.samples + 1)],
+                                         macro)
+        except (OSError, th.ModelError) as error:
+            failures["tt transistors"] = str(error)
     commit = runs.tree()
-    write_doc(args, results, failures, time.time() - started, commit, bench_lines)
+    write_doc(args, results, failures, time.time() - started, commit, bench_lines, compare)
     for name, r in results.items():
         d = r["drawn"]
         print(f"{name}: {100 * d['inside']:.1f} % inside {WINDOW}, {100 * d['tight']:.1f} % inside {TIGHT}")
