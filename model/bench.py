@@ -69,7 +69,7 @@ def main():
     show("model_step_min_mv", min(steps))
     show("model_hyst_code8_mv", 1e3 * (th.v_rise(8, die, SLOPE) - th.v_fall(8, die, SLOPE)))
     release, delay = th.release(8, die, SLOPE, RAMP_TOP)
-    show("model_delay_code8_1ms_us", delay * 1e6)
+    show("model_delay_after_held_code8_1ms_us", delay * 1e6)
 
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "temp": corner.temp, "die": parameters.to_dict(die),
               "notes": notes, "macro": {str(code): v for code, v in macro.items()}}
