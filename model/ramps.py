@@ -163,6 +163,8 @@ def write_doc(results, seconds, commit):
         "is the decision of a held supply: the model's own, and for the transistors the DC decision of",
         "por_bmref and the extracted por_vstack at that code. Delays run from the first time VDD reaches the held",
         "threshold to the release of RST; the decision column is how far above the held threshold DET rose.",
+        "The last column counts the delay as the power-up rows of the specification do, from the crossing of the",
+        "threshold that a 1 ms ramp measures: negative where RST is released before VDD gets there.",
         "",
         *table(results),
         "",
