@@ -304,3 +304,45 @@ by about 11 %, and each 78 µm unit with it: trim step 28.7 mV at ff_hot, 25.7 m
 the extracted core). The units are now 72 µm long and the base has 9 of them: trimstep at ff_hot
 26.7 mV; trimreach without mismatch, lowest and highest codes, tt 1.296 and 1.637 V, ss_cold 1.346 and
 1.654 V, ff_hot 1.231 and 1.622 V (`signoff sim`, extracted core).
+
+## Threshold model (model/)
+
+Figures from `signoff sim signoff/andonreset.toml model` (extracted por_vstack, the other leaves from
+their schematics) unless another run is named.
+
+**The model read 27 to 29 mV high at ss_cold.** vrise_err_mv = 29.2 at ss_cold against 1.1 at tt and
+ff_hot, the same at codes 0, 8 and 15, and the V_GS fit left 3.7 mV against 0.44 mV at tt. The stack
+block drove the comparator's PB copies with 0.6 V of gate drive, which at ss 0 C passes less than the
+stack copy draws, so in that block the copy carried less than the stack, while at the trip it carries as
+much: V_GS of M2 read 0.549 V in the block against 0.537 V at the trip, both at 170 nA of string current
+(code 3). PB is now tied to VSS in the stack block, so the copies are fully on and the copy saturated as
+below the trip: vrise_err_mv = 1.16 at ss_cold.
+
+**DET was high before the slow ramp of the lag block at ff_hot.** `make ramps`, ff_hot, code 3, 6.6 V/s:
+the detection path brought up in 100 µs to 1.221 V, 80 mV under its rising decision, read "above" by 100
+µs and never rose again. At 1 µs steps the start-up was mis-solved (REFOK late, `out` left low); the
+same deck at 0.1 µs and 0.02 µs steps starts right and DET stays low. The wrong state held because 1.221
+V is above the falling decision of that code (1.198 V), where the hysteresis segment is shorted. The
+slow ramp now starts 30 mV under the falling decision too, where a wrong start is undone, and a DET that
+is high before the slow ramp fails the block.
+
+**Drawn dies had no threshold.** The first `make yield` drew 952 of 1000 dies at tt (965 at ss_cold, 959
+at ff_hot) with a negative trip current. Ohms (10^5) and amperes (10^-7) in one covariance let the
+eigen-decomposition's rounding on the resistor directions move the current by several per cent, and the
+free V_GS fit of each sample traded its five parameters against each other. The draw now works on
+relative moves, and takes each sample's V_GS as the nominal curve moved by one offset (within 1.5 mV of
+the sample's own fit over the operating range).
+
+**The TRIM2 fault could not be shown on the extracted core.** With
+`tests/faults/fault_trim_segment.patch` applied to a copy of the tree, `make netlist layout` and
+`signoff extract signoff/andonreset.toml por_vstack` report VDD and VSS shorted, so the model bench
+could not run on that layout. The longer string's right edge moves to about 28.8 µm, where its th and
+VSS columns come within about 1 µm of the rows that start at 30.0 µm; the cause is suspected, not found.
+The fault is shown on the schematics (`--schematic`, tt, on the copy and on this tree): R_TRIM2 580.7 kΩ
+against 290.4 kΩ, and the model's held step from code 3 to 4 is 113.0 mV against 22.7 mV, and from 7 to
+8 it falls by 67.7 mV (tests/cases/model_tt_*.json, tests/test_model.py).
+
+**Not fixed: the falling decision's ramp term is not a square root.** Over 66 to 6600 V/s the falling
+excess grows about as S^0.74 (tt, codes 3 and 12, extracted core), so the square-root form leaves 1.27
+to 1.41 mV over the bench's three slopes at the three corners. V_fall serves only the hysteresis
+figures; the rising term, which the agreement row judges, fits within 0.5 mV.
