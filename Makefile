@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SAR_GDS := build/flow/results/sky130hd/por_trim_sar/base/6_final.gds
 
-.PHONY: netlist layout venv sim test pytest signoff crossings plots flow sarbench
+.PHONY: netlist layout venv sim test pytest signoff crossings plots flow sarbench ramps yield
 
 netlist: $(NETLISTS)
 
@@ -58,6 +58,13 @@ crossings: venv netlist
 # the trim controller's self-checking bench alone, in Icarus
 sarbench: venv
 	SIGNOFF_DIR=build/sarbench $(PYTHON) -m andonreset.sarbench
+
+# the model's long records, outside CI: doc/ramps.md and doc/yield.md
+ramps: venv netlist layout
+	$(PYTHON) -m model.ramps
+
+yield: venv netlist layout
+	$(PYTHON) -m model.trimyield
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
