@@ -53,7 +53,20 @@ capacitor is discharged, so every dip that crosses the threshold gives a full re
 
 ## Electrical characteristics
 
-@TABLE@
+Rows of the specification:
+
+<!-- results:locked -->
+<!-- /results:locked -->
+
+Stretch rows, which gate nothing:
+
+<!-- results:stretch -->
+<!-- /results:stretch -->
+
+The project's own rows (supply crossings, mismatch, REARM, production trim with the controller):
+
+<!-- results:project -->
+<!-- /results:project -->
 
 ## Production trim
 
