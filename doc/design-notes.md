@@ -389,3 +389,22 @@ against 290.4 kΩ, and the model's held step from code 3 to 4 is 113.0 mV agains
 excess grows about as S^0.74 (tt, codes 3 and 12, extracted core), so the square-root form leaves 1.27
 to 1.41 mV over the bench's three slopes at the three corners. V_fall serves only the hysteresis
 figures; the rising term, which the agreement row judges, fits within 0.5 mV.
+
+## Stretch window 1.45 to 1.55 V (one recorded attempt)
+
+**More of the threshold from the PTAT term did not flatten it.** Baseline, `make plots` (tt, trimmed
+at 27 C, code 8, schematic blocks with the extracted core): 1.5026 V at 0 C, 1.4767 V at 27 C and
+1.4420 V at 70 C, −0.87 mV/K, so 70 C falls under 1.45 V. The attempt moved about 90 mV from the
+stack to the string: the stack and copy fingers at L = 1 instead of 4 (W/L four times, about 50 mV
+less V_GS each) and the nine base units 104 µm long instead of 72 µm (about 4 more units of I_t·R).
+`signoff sim signoff/andonreset.toml trim --corner tt --schematic --samples 0 --at temp=0,27,70` on
+that copy gave code 6 and 1.4947, 1.4661 and 1.4276 V, −0.96 mV/K: worse, not better. The cause is
+that the stack's V_GS in weak inversion extrapolates to a fixed voltage V_G0 at 0 K, while I_t·R is
+proportional to T, so the threshold's drift is (V_rise − N·V_G0)/T whatever the split between the
+two terms; a lower current density only makes V_GS more negative in drift. From the baseline drift,
+N·V_G0 ≈ 1.73 V for two nfet_01v8 devices, 0.26 V above the threshold at 27 C. Only the device type
+or the number of devices moves that point, and the specification fixes the stack as nfet_01v8. With
+−0.87 mV/K the threshold moves +23 mV and −37 mV from 27 C over 0 to 70 C, so the window would hold
+only if the trimmed 1 ms threshold at 27 C lay within 1.487 to 1.527 V; the search leaves it within
+one step (23 to 27 mV) below the held 1.475 V plus the comparator's lag. The stretch row stays
+missed (worst 1.426 V at ff_hot, 70 C, last CI run) and the change was not kept.
