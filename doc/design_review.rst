@@ -147,13 +147,13 @@ a status names another run, its figures come from the CI run of the landed tree,
      - medium
      - fault_trim_segment patches the schematic and the layout script and remakes both; the model is to take every segment's resistance.
      - fault_trim_segment (fails trim_step)
-     - Closed for the circuit: caught at 142.6 mV (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves). The model is not built yet.
+     - Closed: the circuit fault is caught by trim_step (CI run, extracted core, schematic leaves). The model takes every segment's resistance from its block simulation: with the fault, R_TRIM2 reads 580.7 kΩ against 290.4 kΩ and the model's step from code 3 to 4 is 113.0 mV against 22.7 mV (recorded model runs at tt on the schematics, ``tests/test_model.py``).
    * - R3-11
      - A trim controller reset from RST would restart at every REARM, which asserts RST.
      - medium
      - The controller takes its reset from the tester.
-     - the controller's bench
-     - Open: the controller is not built yet.
+     - sarbench (reset at power-up and in the middle of a search), sartrim (the controller on the macro)
+     - Closed: ``por_trim_sar`` has its own asynchronous ``rst_n`` from the tester and no RST input; sarbench finds no unknown bit after either reset, and sartrim picks the search's code at tt, ss_cold and ff_hot (``signoff sim``, extracted core).
    * - R3-12
      - A held-supply search that loaded a fresh deck per trial would draw a new mismatch sample per trial.
      - medium
