@@ -180,3 +180,17 @@ def det_early(t, vdd, det, vfall, margin=0.020):
     times = _crossings(t, det - vdd / 2, rising=True)
     level = np.interp(times, t, vdd)
     return int(np.count_nonzero((level < vfall - margin) & (level >= VDD_MIN)))
+
+
+# a supply that stops short of the threshold: from vdd = 0.9 V to the end of the hold, RST must stay
+# asserted and DET must not move
+def stall(t, vdd, rst, det, start=0.0):
+    t, vdd, rst, det = _arrays(t, vdd, rst, det)
+    keep = t >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than 2 samples after {start}")
+    t, vdd, rst, det = t[keep], vdd[keep], rst[keep], det[keep]
+    t_on = first_crossing(t, vdd, VDD_MIN, rising=True)
+    return {"hold_min_pct": hold_min_pct(t, vdd, rst, t_on, t[-1]),
+            "rst_edges": count_edges(t, vdd, rst),
+            "det_edges": count_edges(t, vdd, det)}

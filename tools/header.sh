@@ -1,12 +1,16 @@
 #!/usr/bin/env bash
 # model header for the block benches: tools/header.sh CORNER [TEMP]
-# corners follow signoff/andonreset.limits.toml; signoff builds its own header for sign-off runs
+# corners follow signoff/andonreset.limits.toml and signoff/andonreset_skew.toml; signoff builds its own header for sign-off runs
 set -euo pipefail
 kit=$PDK_ROOT/sky130A/libs.tech/combined
 case $1 in
     tt)      process=tt; res=typical; cap=typical; temp=27; vdd=1.8 ;;
     ss_cold) process=ss; res=high;    cap=high;    temp=0;  vdd=1.62 ;;
     ff_hot)  process=ff; res=low;     cap=low;     temp=70; vdd=1.98 ;;
+    sf_rchigh) process=sf; res=high;  cap=high;    temp=27; vdd=1.8 ;;
+    sf_rclow)  process=sf; res=low;   cap=low;     temp=27; vdd=1.8 ;;
+    fs_rchigh) process=fs; res=high;  cap=high;    temp=27; vdd=1.8 ;;
+    fs_rclow)  process=fs; res=low;   cap=low;     temp=27; vdd=1.8 ;;
     *) echo "unknown corner $1" >&2; exit 1 ;;
 esac
 temp=${2:-$temp}
