@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from andonreset.measure import (MeasureError, average, count_edges, det_early, dips, first_crossing, hold_end,
-                                hold_min_pct, iq_ua, powerup, release_time, threshold)
+                                hold_min_pct, iq_ua, powerup, release_time, stall, threshold)
 
 US = 1e-6
 STEP = 0.1 * US
@@ -251,3 +251,59 @@ def test_average_keeps_its_sign():
     assert average(t, -i, 0.6e-3, 0.8e-3) == pytest.approx(4e-12, rel=1e-3)
     with pytest.raises(MeasureError):
         average(t, i, 0.6e-3, 2e-3)
+
+
+def stall_run(level=1.45, tramp=10 * US, hold=300 * US):
+    t = np.arange(0, tramp + hold, STEP)
+    vdd = pwl(t, (0, 0), (tramp, level), (t[-1], level))
+    return t, vdd
+
+
+def test_stall_held():
+    t, vdd = stall_run()
+    got = stall(t, vdd, vdd, 0 * vdd)
+    assert got == {"hold_min_pct": pytest.approx(100.0), "rst_edges": 0, "det_edges": 0}
+
+
+def test_stall_release_and_det():
+    t, vdd = stall_run()
+    rst = vdd * (1 - gate(t, 110 * US))
+    det = vdd * gate(t, 105 * US)
+    got = stall(t, vdd, rst, det)
+    assert got["hold_min_pct"] == pytest.approx(0.0)
+    assert got["rst_edges"] == 1 and got["det_edges"] == 1
+    # a DET pulse counts both its edges, a sag of RST counts by its depth
+    det = vdd * gate(t, 105 * US, 110 * US)
+    sag = pwl(t, (0, 1), (200 * US, 1), (201 * US, 0.85), (202 * US, 1), (t[-1], 1))
+    got = stall(t, vdd, vdd * sag, det)
+    assert got["hold_min_pct"] == pytest.approx(85.0)
+    assert got["rst_edges"] == 0 and got["det_edges"] == 2
+
+
+def test_stall_counts_from_start_and_0v9():
+    # an edge before the window does not count; one after it does
+    t = np.arange(0, 400 * US, STEP)
+    vdd = pwl(t, (0, 1.8), (100 * US, 1.8), (101 * US, 0.5), (161 * US, 0.5), (162 * US, 1.45), (t[-1], 1.45))
+    rst = vdd * (1 - gate(t, 50 * US, 130 * US))
+    got = stall(t, vdd, rst, 0 * vdd, start=161 * US)
+    assert got["rst_edges"] == 0 and got["hold_min_pct"] == pytest.approx(100.0)
+    # without the start, the fall at 50 us and the change of level across the dip both count
+    got = stall(t, vdd, rst, 0 * vdd)
+    assert got["rst_edges"] == 2
+    rst = vdd * (1 - gate(t, 50 * US, 130 * US, 300 * US))
+    got = stall(t, vdd, rst, 0 * vdd, start=161 * US)
+    assert got["rst_edges"] == 1 and got["hold_min_pct"] == pytest.approx(0.0)
+
+
+def test_stall_garbled_or_short_raise():
+    t, vdd = stall_run()
+    with pytest.raises(MeasureError):
+        stall(t, vdd, vdd[:-1], vdd)
+    with pytest.raises(MeasureError):
+        stall(t, vdd * 0.4, vdd, vdd)
+    with pytest.raises(MeasureError):
+        stall(t, vdd, vdd, vdd, start=t[-1])
+    bad = vdd.copy()
+    bad[5] = math.nan
+    with pytest.raises(MeasureError):
+        stall(t, vdd, bad, vdd)
