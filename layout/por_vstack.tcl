@@ -192,7 +192,7 @@ proc small {name type w l x y pl pg pr} {
 
 # string of equal units, a dummy at each end
 # unit length, as in the schematic
-set unit_l 72
+set unit_l 80
 proc string_ {x0 y0 nodes chans} {
     set units [expr {[llength $nodes] - 1}]
     set nx [expr {$units + 2}]
@@ -231,15 +231,15 @@ array set nets {
 }
 
 # channels: first track, pitch
-channel TC 84.0 0.8
-channel PT 87.4 0
+channel TC 85.6 0.8
+channel PT 89.0 0
 channel SC 72.9 -0.8
-channel MC 65.3 -0.8
+channel MC 63.4 -0.8
 channel BC -0.8 -0.8
 channel PS 6.0 0
 
-# string: 28 units, n2 down to VSS
-set xr [string_ 0 0 {n2 b1 b2 b3 b4 b5 b6 b7 b8 t3 c1 c2 c3 c4 c5 c6 c7 t2 d1 d2 d3 t1 e1 t0 th h1 h2 h3 VSS} \
+# string: 30 units, n2 down to VSS
+set xr [string_ 0 0 {n2 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 t3 c1 c2 c3 c4 c5 c6 c7 t2 d1 d2 d3 t1 e1 t0 th h1 h2 h3 VSS} \
     {n2 TC th TC t3 BC t2 BC t1 BC t0 BC}]
 # everything else starts a fixed gap right of the string, so the string's length moves it
 set x0 [expr {$xr + 4.45}]
@@ -247,9 +247,9 @@ proc rx {d} { return [expr {$::x0 + $d}] }
 
 # stack and comparator copy, common centroid
 row st nfet_01v8 8 4 [rx 0] 78.505 {X M1- M2- MC+ MC- M2+ M1+ X} VSS {n2 VSS} TC SC
-# pb copies, common centroid; second row shifted clear of the first's wires
-row pa pfet_01v8_lvt 2 8 [rx 0] 67.97 {X P1+ P1B+ P2B- P2- X} VDD {} SC MC out
-row pc pfet_01v8_lvt 2 8 [rx 0.6] 59.47 {X P2+ P2B+ P1B- P1- X} VDD {VDD out p1m p2m PB} MC MC
+# pb copies, one w = 4 finger a half as the reference's diode; their sum is centred on the row,
+# with one shared out drain in the middle
+row pa pfet_01v8_lvt 4 8 [rx 0] 67.0 {X P1+ P1B+ P2B- P2- X} VDD {out} SC MC
 
 # name type w l x y left gate right
 small MCC nfet_01v8    0.42 1    [rx 46]   78.5 {out SC} {VDD SC}   {outc SC}
@@ -263,7 +263,7 @@ small S0 nfet_01v8     2    0.15 [rx 5.74] 2.3  {t0 BC}  {TB0 PS}   {th BC}
 small SH nfet_01v8     2    0.15 [rx 7.32] 2.3  {th BC}  {HB PS}    {VSS BC}
 
 # columns; VSS also on the string's ring
-foreach {net x a b} [list th [expr {$xr + 1.0}] TC BC  VSS $xr TC BC  VDD [rx 58.7] SC MC] {
+foreach {net x a b} [list th [expr {$xr + 1.0}] TC BC  VSS $xr TC BC] {
     set ya [track $a $net $x]
     set yb [track $b $net $x]
     via $x $ya

@@ -51,139 +51,129 @@ C {devices/lab_pin.sym} 330 -250 0 0 {name=l10_2 lab=n1}
 C {devices/lab_pin.sym} 370 -220 0 1 {name=l11_2 lab=n2}
 C {devices/lab_pin.sym} 370 -250 0 1 {name=l12_2 lab=VSS}
 T {stack copy against 2 I_u} 300 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -550 0 0 {name=P1_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -550 0 0 {name=P1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 270 -580 0 1 {name=l13_1 lab=VDD}
 C {devices/lab_pin.sym} 230 -550 0 0 {name=l14_1 lab=PB}
 C {devices/lab_pin.sym} 270 -520 0 1 {name=l15_1 lab=p1m}
 C {devices/lab_pin.sym} 270 -550 0 1 {name=l16_1 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -550 0 0 {name=P1_2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 370 -580 0 1 {name=l13_2 lab=VDD}
-C {devices/lab_pin.sym} 330 -550 0 0 {name=l14_2 lab=PB}
-C {devices/lab_pin.sym} 370 -520 0 1 {name=l15_2 lab=p1m}
-C {devices/lab_pin.sym} 370 -550 0 1 {name=l16_2 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -550 0 0 {name=P2_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -550 0 0 {name=P2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 -580 0 1 {name=l17_1 lab=VDD}
 C {devices/lab_pin.sym} 430 -550 0 0 {name=l18_1 lab=PB}
 C {devices/lab_pin.sym} 470 -520 0 1 {name=l19_1 lab=p2m}
 C {devices/lab_pin.sym} 470 -550 0 1 {name=l20_1 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 -550 0 0 {name=P2_2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 570 -580 0 1 {name=l17_2 lab=VDD}
-C {devices/lab_pin.sym} 530 -550 0 0 {name=l18_2 lab=PB}
-C {devices/lab_pin.sym} 570 -520 0 1 {name=l19_2 lab=p2m}
-C {devices/lab_pin.sym} 570 -550 0 1 {name=l20_2 lab=VDD}
-T {unit copies of the reference, drawn apart} 250 -640 0 0 0.2 0.2 {}
-T {trim string: equal 72 um units, 23 mV each at tt} 600 -520 0 0 0.3 0.3 {}
-T {base, 9 units: the codes centred on the spread of corners and mismatch} 760 -440 0 0 0.2 0.2 {}
+T {unit copies of the reference, drawn apart; one w = 4 finger a half, as the reference's diode is drawn, since w = 2 fingers gave 11 % more current at tt and 3 % less of that excess at sf} 250 -640 0 0 0.2 0.2 {}
+T {trim string: equal 80 um units, 23 mV each at tt} 600 -520 0 0 0.3 0.3 {}
+T {base, 11 units: the codes centred on the spread of corners, skew corners and mismatch} 760 -440 0 0 0.2 0.2 {}
 T {TRIM3, 8 units} 760 200 0 0 0.2 0.2 {}
 T {TRIM2, 4 units} 760 840 0 0 0.2 0.2 {}
 T {TRIM1, 2 units} 760 1160 0 0 0.2 0.2 {}
 T {TRIM0, 1 unit} 760 1320 0 0 0.2 0.2 {}
-T {hysteresis, 4 units: 94 mV} 760 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -400 0 0 {name=R1 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+T {hysteresis, 4 units: 113 mV at tt on 1 ms ramps} 760 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 -400 0 0 {name=R1 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -430 0 1 {name=l100 lab=n2}
 C {devices/lab_pin.sym} 700 -370 0 1 {name=l101 lab=b1}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -320 0 0 {name=R2 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -320 0 0 {name=R2 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -350 0 1 {name=l103 lab=b1}
 C {devices/lab_pin.sym} 700 -290 0 1 {name=l104 lab=b2}
 C {devices/lab_pin.sym} 680 -320 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -240 0 0 {name=R3 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -240 0 0 {name=R3 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -270 0 1 {name=l106 lab=b2}
 C {devices/lab_pin.sym} 700 -210 0 1 {name=l107 lab=b3}
 C {devices/lab_pin.sym} 680 -240 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -160 0 0 {name=R4 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -160 0 0 {name=R4 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -190 0 1 {name=l109 lab=b3}
 C {devices/lab_pin.sym} 700 -130 0 1 {name=l110 lab=b4}
 C {devices/lab_pin.sym} 680 -160 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R5 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 -80 0 0 {name=R5 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -110 0 1 {name=l112 lab=b4}
 C {devices/lab_pin.sym} 700 -50 0 1 {name=l113 lab=b5}
 C {devices/lab_pin.sym} 680 -80 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R6 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R6 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l115 lab=b5}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l116 lab=b6}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 80 0 0 {name=R7 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 80 0 0 {name=R7 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 50 0 1 {name=l118 lab=b6}
 C {devices/lab_pin.sym} 700 110 0 1 {name=l119 lab=b7}
 C {devices/lab_pin.sym} 680 80 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=R8 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=R8 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l121 lab=b7}
 C {devices/lab_pin.sym} 700 190 0 1 {name=l122 lab=b8}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 240 0 0 {name=R9 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 240 0 0 {name=R9 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 210 0 1 {name=l124 lab=t3}
 C {devices/lab_pin.sym} 700 270 0 1 {name=l125 lab=c1}
 C {devices/lab_pin.sym} 680 240 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=R10 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=R10 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 290 0 1 {name=l127 lab=c1}
 C {devices/lab_pin.sym} 700 350 0 1 {name=l128 lab=c2}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l129 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R11 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 400 0 0 {name=R11 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 370 0 1 {name=l130 lab=c2}
 C {devices/lab_pin.sym} 700 430 0 1 {name=l131 lab=c3}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 480 0 0 {name=R12 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 480 0 0 {name=R12 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 450 0 1 {name=l133 lab=c3}
 C {devices/lab_pin.sym} 700 510 0 1 {name=l134 lab=c4}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l135 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 560 0 0 {name=R13 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 560 0 0 {name=R13 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 530 0 1 {name=l136 lab=c4}
 C {devices/lab_pin.sym} 700 590 0 1 {name=l137 lab=c5}
 C {devices/lab_pin.sym} 680 560 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=R14 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=R14 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 610 0 1 {name=l139 lab=c5}
 C {devices/lab_pin.sym} 700 670 0 1 {name=l140 lab=c6}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 720 0 0 {name=R15 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 720 0 0 {name=R15 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 690 0 1 {name=l142 lab=c6}
 C {devices/lab_pin.sym} 700 750 0 1 {name=l143 lab=c7}
 C {devices/lab_pin.sym} 680 720 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R16 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 800 0 0 {name=R16 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 770 0 1 {name=l145 lab=c7}
 C {devices/lab_pin.sym} 700 830 0 1 {name=l146 lab=t2}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 880 0 0 {name=R17 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 880 0 0 {name=R17 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 850 0 1 {name=l148 lab=t2}
 C {devices/lab_pin.sym} 700 910 0 1 {name=l149 lab=d1}
 C {devices/lab_pin.sym} 680 880 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 960 0 0 {name=R18 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 960 0 0 {name=R18 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 930 0 1 {name=l151 lab=d1}
 C {devices/lab_pin.sym} 700 990 0 1 {name=l152 lab=d2}
 C {devices/lab_pin.sym} 680 960 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1040 0 0 {name=R19 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1040 0 0 {name=R19 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1010 0 1 {name=l154 lab=d2}
 C {devices/lab_pin.sym} 700 1070 0 1 {name=l155 lab=d3}
 C {devices/lab_pin.sym} 680 1040 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1120 0 0 {name=R20 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1120 0 0 {name=R20 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1090 0 1 {name=l157 lab=d3}
 C {devices/lab_pin.sym} 700 1150 0 1 {name=l158 lab=t1}
 C {devices/lab_pin.sym} 680 1120 0 0 {name=l159 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1200 0 0 {name=R21 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1200 0 0 {name=R21 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1170 0 1 {name=l160 lab=t1}
 C {devices/lab_pin.sym} 700 1230 0 1 {name=l161 lab=e1}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l162 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1280 0 0 {name=R22 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1280 0 0 {name=R22 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1250 0 1 {name=l163 lab=e1}
 C {devices/lab_pin.sym} 700 1310 0 1 {name=l164 lab=t0}
 C {devices/lab_pin.sym} 680 1280 0 0 {name=l165 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1360 0 0 {name=R23 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1360 0 0 {name=R23 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1330 0 1 {name=l166 lab=t0}
 C {devices/lab_pin.sym} 700 1390 0 1 {name=l167 lab=th}
 C {devices/lab_pin.sym} 680 1360 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1440 0 0 {name=R24 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1440 0 0 {name=R24 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1410 0 1 {name=l169 lab=th}
 C {devices/lab_pin.sym} 700 1470 0 1 {name=l170 lab=h1}
 C {devices/lab_pin.sym} 680 1440 0 0 {name=l171 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1520 0 0 {name=R25 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1520 0 0 {name=R25 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1490 0 1 {name=l172 lab=h1}
 C {devices/lab_pin.sym} 700 1550 0 1 {name=l173 lab=h2}
 C {devices/lab_pin.sym} 680 1520 0 0 {name=l174 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1600 0 0 {name=R26 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1600 0 0 {name=R26 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1570 0 1 {name=l175 lab=h2}
 C {devices/lab_pin.sym} 700 1630 0 1 {name=l176 lab=h3}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l177 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 700 1680 0 0 {name=R27 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1680 0 0 {name=R27 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1650 0 1 {name=l178 lab=h3}
 C {devices/lab_pin.sym} 700 1710 0 1 {name=l179 lab=VSS}
 C {devices/lab_pin.sym} 680 1680 0 0 {name=l180 lab=VSS}
@@ -228,27 +218,17 @@ C {devices/lab_pin.sym} 1880 250 0 0 {name=l905 lab=NB}
 C {devices/lab_pin.sym} 1920 280 0 1 {name=l906 lab=VSS}
 C {devices/lab_pin.sym} 1920 250 0 1 {name=l907 lab=VSS}
 T {NB unit copy: yb low while out is high, fast at start-up} 1960 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -600 0 0 {name=P1B_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -600 0 0 {name=P1B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3420 -630 0 1 {name=lsP11_1 lab=p1m}
 C {devices/lab_pin.sym} 3380 -600 0 0 {name=lsP12_1 lab=PB}
 C {devices/lab_pin.sym} 3420 -570 0 1 {name=lsP13_1 lab=out}
 C {devices/lab_pin.sym} 3420 -600 0 1 {name=lsP14_1 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 -600 0 0 {name=P1B_2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3520 -630 0 1 {name=lsP11_2 lab=p1m}
-C {devices/lab_pin.sym} 3480 -600 0 0 {name=lsP12_2 lab=PB}
-C {devices/lab_pin.sym} 3520 -570 0 1 {name=lsP13_2 lab=out}
-C {devices/lab_pin.sym} 3520 -600 0 1 {name=lsP14_2 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -600 0 0 {name=P2B_1 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3700 -600 0 0 {name=P2B L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3720 -630 0 1 {name=lsP21_1 lab=p2m}
 C {devices/lab_pin.sym} 3680 -600 0 0 {name=lsP22_1 lab=PB}
 C {devices/lab_pin.sym} 3720 -570 0 1 {name=lsP23_1 lab=out}
 C {devices/lab_pin.sym} 3720 -600 0 1 {name=lsP24_1 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3800 -600 0 0 {name=P2B_2 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 3820 -630 0 1 {name=lsP21_2 lab=p2m}
-C {devices/lab_pin.sym} 3780 -600 0 0 {name=lsP22_2 lab=PB}
-C {devices/lab_pin.sym} 3820 -570 0 1 {name=lsP23_2 lab=out}
-C {devices/lab_pin.sym} 3820 -600 0 1 {name=lsP24_2 lab=VDD}
-T {lower halves of P1 and P2: 2 in series at W = 4, four times the area of one unit for matching; each W = 4 as the two W = 2 fingers drawn} 3360 -700 0 0 0.2 0.2 {}
+T {lower halves of P1 and P2: each copy two w = 4 in series, four times the area of one unit for matching} 3360 -700 0 0 0.2 0.2 {}
 T {REARM: the stack copy off, out pulled to "below"} -60 -120 0 0 0.3 0.3 {}
 T {gate below its source when idle: no leakage onto the stack} -60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -20 0 0 {name=MR L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -262,7 +242,15 @@ C {devices/lab_pin.sym} 230 -400 0 0 {name=lcc2 lab=VDD}
 C {devices/lab_pin.sym} 270 -370 0 1 {name=lcc3 lab=outc}
 C {devices/lab_pin.sym} 270 -400 0 1 {name=lcc4 lab=VSS}
 T {cascode: MC's drain capacitance off out} 300 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 160 0 0 {name=R28 W=0.35 L=72 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 160 0 0 {name=R28 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 130 0 1 {name=lr28a lab=b8}
-C {devices/lab_pin.sym} 900 190 0 1 {name=lr28b lab=t3}
+C {devices/lab_pin.sym} 900 190 0 1 {name=lr28b lab=b9}
 C {devices/lab_pin.sym} 880 160 0 0 {name=lr28c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 240 0 0 {name=R29 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 210 0 1 {name=lr29a lab=b9}
+C {devices/lab_pin.sym} 900 270 0 1 {name=lr29b lab=b10}
+C {devices/lab_pin.sym} 880 240 0 0 {name=lr29c lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 900 320 0 0 {name=R30 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 290 0 1 {name=lr30a lab=b10}
+C {devices/lab_pin.sym} 900 350 0 1 {name=lr30b lab=t3}
+C {devices/lab_pin.sym} 880 320 0 0 {name=lr30c lab=VSS}
