@@ -23,16 +23,16 @@ a PTAT current, not by the supply's ramp rate. The supply range is 1.62 to 1.98 
 | block | contents |
 |---|---|
 | por_bmref | subthreshold beta multiplier of lvt devices (K = 8, 20 res_high_po units), start-up kick, REFOK judged against a resistor current from VDD |
-| por_vstack | the drawn core: two nfet_01v8 diodes (two W = 8 fingers each), a 28-unit res_high_po string (72 µm units) below them with five nfet segment switches, the stack copy with its cascode against two PB copies, the first restore stage, and MR, which turns the copy off under REARM |
+| por_vstack | the drawn core: two nfet_01v8 diodes (two W = 8 fingers each), a 30-unit res_high_po string (80 µm units) below them with five nfet segment switches, the stack copy with its cascode against two PB copies, the first restore stage, and MR, which turns the copy off under REARM |
 | por_vdet | bit and hysteresis inverters for the switches, second restore stage, REARM and REFOK gating of `ab` |
 | por_schmitt | 6-transistor inverting Schmitt trigger, used for the decision and for the timer |
 | por_timer | 2 pF cap_mim_m3_1 charged by a PB copy (three lvt pfets in series) while `lo` = 0, lvt discharge, re-arm pfets and a latch that drain it in a dip down to 0 V |
 | por_outbuf | RST from `wt`, DET from `lo` |
 
 The leaf cells are xschem schematics in `xschem/`; the top level `spice/andonreset.spice` is
-hand-written SPICE. `por_vstack` is drawn by the Magic script `layout/por_vstack.tcl` (97.5 × 92.6 µm,
-9028 µm²): the stack and its copy common-centroid in one row of W = 8 fingers, the PB copies in two
-common-centroid rows, the string as equal units in one orientation, each row with a dummy at both ends.
+hand-written SPICE. `por_vstack` is drawn by the Magic script `layout/por_vstack.tcl` (99.2 × 94.2 µm,
+9340 µm²): the stack and its copy common-centroid in one row of W = 8 fingers, the PB copies and
+their cascodes in one row, centred on the shared `out` drain, the string as equal units in one orientation, each row with a dummy at both ends.
 Every bench simulates its extracted netlist.
 
 ![por_vstack layout](doc/por_vstack.png)

@@ -408,3 +408,38 @@ or the number of devices moves that point, and the specification fixes the stack
 only if the trimmed 1 ms threshold at 27 C lay within 1.487 to 1.527 V; the search leaves it within
 one step (23 to 27 mV) below the held 1.475 V plus the comparator's lag. The stretch row stays
 missed (worst 1.426 V at ff_hot, 70 C, last CI run) and the change was not kept.
+
+## Skew corners (sf, fs)
+
+Figures from block decks on the schematics (`tools/block.sh`) and from `signoff sim` with the extracted
+core unless another run is named. In sky130A's corner files sf is a fast nfet with slow pfets
+(nfet_01v8 vth0 −27 mV, u0 +5 %; pfet_01v8_lvt |Vth| larger, u0 −10 %) and fs the reverse.
+
+**The untrimmed threshold moved 190 mV between the skew corners.** Code 8 read 1.374 V at sf with high
+resistors and 1.56 V at fs with low ones, and trim_reach_up read 1.4678 V at sf with high resistors
+(trimreach, 30 samples, `signoff run signoff/andonreset_skew.toml` on the landed tree). A budget of the
+static trip at code 8 (`tb_vstack_budget.sp`: the core on the reference, held supply; `tb_stack_vgs.sp`:
+the two diodes at tt's trip current and source voltage) split the −102 / +103 mV at sf_rchigh / fs_rclow
+into the stack's V_GS (−59 / +59 mV), the reference's current (−14 / +14 mV), the PB copies' ratio to the
+reference's diode (−14 / +10 mV), the comparator (under 0.5 mV) and the resistor corner acting through
+the stack at a 1/R current (−15 / +21 mV).
+
+**The PB copies carried 11.5 % more than the reference's diode, and the excess followed the pfet
+corner.** Each half of a copy was two W = 2 fingers against the diode's one W = 4; the copy ratio read
+2.230 at tt, 2.161 at sf_rchigh and 2.282 at fs_rclow. Each half is now one W = 4, L = 8 finger, the
+diode's own geometry, at the same area; the term is under 1 mV at every corner. The layout puts the
+copies in one row (dummy, P1, P1B, P2B, P2, dummy), which took `out` from 9.6 to 8.2 fF and PB from
+37.3 to 20.3 fF (`signoff extract`).
+
+**The codes fell 33 to 44 mV with the copy fix.** The trip current dropped by about 10 %, and the
+highest code at sf_rchigh read 1.4719 V without mismatch. The string units are now 80 µm long and the
+base has 11 of them: trimreach with 30 samples gives trim_reach_up 1.5237 V at sf_rchigh and
+trim_reach_down 1.4292 V at ss_cold, the worst ends; the search picks code 6 at tt and ss_cold, 7 at
+ff_hot, 10 at sf_rchigh and 3 at fs_rclow, against 8, 8, 8, 13 and 3 before.
+
+**Not reached: the ±60 mV skew target.** After the copy fix the untrimmed threshold (midpoint of codes 0
+and 15, 1 ms ramp) moves −83 mV at sf_rchigh and +88 mV at fs_rclow from tt. The stack's own ±59 mV is
+the kit's nfet corner, and the resistor corner adds −14 / +18 mV through the stack's V_GS, so even a
+perfect reference leaves about −73 / +77 mV. Cutting it further needs a current that cancels part of
+the stack's V_GS, of some 200 nA with about 40 more string units (estimate, not simulated). The trim
+reach holds at all five corners, which is what the target protects.
