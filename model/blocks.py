@@ -230,7 +230,7 @@ def timer(corner, header, levels):
             "Xstack VDD 0 PB NB 0 0 0 0 0 0 yb por_vstack",
             f"Vlo lo 0 {pwl(lo)}",
             "Vmt VDD vt 0",
-            "Xtimer vt 0 PB lo cap por_timer",
+            "Xtimer vt 0 PB NB lo wt cap por_timer",
             "Xwait VDD 0 cap wt por_schmitt",
             "Xdrive VDD 0 wt lo RST DET por_outbuf",
             *[f"Cw{net} {net} 0 5f" for net in ("PB", "NB", "REFOK", "yb", "lo", "cap", "wt")],

@@ -1,10 +1,12 @@
 * andonreset: trimmed power-on reset and brown-out detector, 1.8 V domain
 .subckt andonreset VDD VSS TRIM3 TRIM2 TRIM1 TRIM0 REARM DET RST
 Xbias VDD VSS PB NB REFOK por_bmref
-Xstack VDD VSS PB NB REARM tb3 tb2 tb1 tb0 hb yb por_vstack
-Xdetect VDD VSS NB REFOK TRIM3 TRIM2 TRIM1 TRIM0 REARM lo yb ab tb3 tb2 tb1 tb0 hb por_vdet
+Xsettle VDD VSS PB NB REFOK REARM lo wt hold sc frc por_settle
+Xhold VDD VSS sc hold por_schmitt
+Xstack VDD VSS PB NB frc tb3 tb2 tb1 tb0 hb yb por_vstack
+Xdetect VDD VSS NB REFOK TRIM3 TRIM2 TRIM1 TRIM0 frc lo yb ab tb3 tb2 tb1 tb0 hb por_vdet
 Xdecide VDD VSS ab lo por_schmitt
-Xtimer VDD VSS PB lo cap por_timer
+Xtimer VDD VSS PB NB lo wt cap por_timer
 Xwait VDD VSS cap wt por_schmitt
 Xdrive VDD VSS wt lo RST DET por_outbuf
 
@@ -12,6 +14,9 @@ Xdrive VDD VSS wt lo RST DET por_outbuf
 Cpb PB VSS 5f
 Cnb NB VSS 5f
 Crefok REFOK VSS 5f
+Csc sc VSS 5f
+Chold hold VSS 5f
+Cfrc frc VSS 5f
 Cyb yb VSS 5f
 Ctb3 tb3 VSS 5f
 Ctb2 tb2 VSS 5f

@@ -128,7 +128,7 @@ def test_ammeters_in_every_block():
     text, blocks = bench.top_with_ammeters()
     with open(bench.TOP) as f:
         instances = [line.split()[0][1:].lower() for line in f if line[:1] in "xX"]
-    assert blocks == instances and len(blocks) == 7
+    assert blocks == instances and len(blocks) == 9
     for name in blocks:
         assert f"Vshare_{name} VDD VDD_{name} 0" in text
     assert " VDD " not in " ".join(line for line in text.splitlines() if line[:1] in "xX")

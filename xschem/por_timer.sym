@@ -7,24 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -40 80 -40 {}
-L 4 80 -40 80 40 {}
-L 4 80 40 -80 40 {}
-L 4 -80 40 -80 -40 {}
-L 4 0 -60 0 -40 {}
-L 4 0 40 0 60 {}
+L 4 -80 -100 80 -100 {}
+L 4 80 -100 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -100 {}
+L 4 0 -120 0 -100 {}
+L 4 0 100 0 120 {}
+L 4 -100 -80 -80 -80 {}
+L 4 -100 -60 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
 L 4 -100 -20 -80 -20 {}
-L 4 -100 0 -80 0 {}
-L 4 80 -20 100 -20 {}
-B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
-B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=PB dir=in}
-B 5 -102.5 -2.5 -97.5 2.5 {name=LO dir=in}
-B 5 97.5 -22.5 102.5 -17.5 {name=CAP dir=inout}
+L 4 80 -80 100 -80 {}
+B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
+B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=PB dir=in}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=NB dir=in}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=LO dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=WT dir=in}
+B 5 97.5 -82.5 102.5 -77.5 {name=CAP dir=inout}
 T {@symname} -50 -10 0 0 0.25 0.25 {}
-T {@name} 85 -60 0 0 0.2 0.2 {}
-T {VDD} 5 -35 0 0 0.15 0.15 {}
-T {VSS} 5 20 0 0 0.15 0.15 {}
-T {PB} -75 -27 0 0 0.15 0.15 {}
-T {LO} -75 -7 0 0 0.15 0.15 {}
-T {CAP} 55 -27 0 0 0.15 0.15 {}
+T {@name} 85 -120 0 0 0.2 0.2 {}
+T {VDD} 5 -95 0 0 0.15 0.15 {}
+T {VSS} 5 80 0 0 0.15 0.15 {}
+T {PB} -75 -87 0 0 0.15 0.15 {}
+T {NB} -75 -67 0 0 0.15 0.15 {}
+T {LO} -75 -47 0 0 0.15 0.15 {}
+T {WT} -75 -27 0 0 0.15 0.15 {}
+T {CAP} 45 -87 0 0 0.15 0.15 {}
