@@ -22,8 +22,10 @@ XU1 U1 xmacro.pb VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.5
 Vunit U1 L1 0
 XL1 L1 L1 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
+* gear: trapezoidal integration rings on the diode load's gate current and corrupts i(Vunit)
+.option method=gear
 .tran 20n {tramp+200u}
-.save v(VDD) i(Vunit)
+.save v(VDD) i(Vunit) v(xmacro.REFOK)
 .control
 run
 
@@ -45,6 +47,17 @@ end
 echo "late_us = $&late"
 let settled_na = settled * 1e9
 echo "unit_na = $&settled_na"
+
+* time with refok high while the unit is below 70 % of settled, from 0 V; as long as the run if it never started
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let ok = v(xmacro.REFOK) gt (0.5 * v(VDD))
+let early = ok & (unit lt (0.7 * settled))
+let et = (time[length(time)-1] - 0) * 1e6
+if (settled gt 1e-9)
+  let et = (mean(dt * early[1,n-1]) * (n - 1)) * 1e6
+end
+echo "refok_early_us = $&et"
 
 .endc
 .end

@@ -151,41 +151,65 @@ C {sky130_fd_pr/res_high_po.sym} 1380 -180 0 0 {name=R20 W=0.35 L=78 model=res_h
 C {devices/lab_pin.sym} 1380 -210 0 1 {name=l102 lab=s19}
 C {devices/lab_pin.sym} 1380 -150 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 1360 -180 0 0 {name=l104 lab=VSS}
-T {start-up: kick PB low while r is low} -60 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=MSP L=16 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {start-up: kick PB low while r is low; r: the NB side against a judge copy and a leak copy} -60 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 80 0 0 {name=MSP L=8 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l105 lab=VDD}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l106 lab=r}
-C {devices/lab_pin.sym} -20 80 0 0 {name=l107 lab=PB}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l107 lab=nd}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l108 lab=VDD}
-T {PB copy, 1/8 unit: pulls r up once running} 60 60 0 0 0.2 0.2 {}
+T {4x MND: pulls r up with 1/6 of the M1 current} 60 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 220 0 0 {name=MSN1 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l109 lab=r}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l109 lab=nd}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l110 lab=rm}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l111 lab=NB}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l112 lab=VSS}
-T {NB copy, 1/24 unit in two: 2 nA running} 60 200 0 0 0.2 0.2 {}
+T {NB copy, 1/24 unit in two: senses M1, not PB; on a ramp PB's charging current reads as loop current} 60 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 360 0 0 {name=MSN2 L=20 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l113 lab=rm}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l114 lab=VSS}
 C {devices/lab_pin.sym} -20 360 0 0 {name=l115 lab=NB}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l116 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MSA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MSA L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l117 lab=r}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l118 lab=VDD}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l119 lab=VDD}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l120 lab=VDD}
-T {re-arm: discharges r into a falling VDD} 60 480 0 0 0.2 0.2 {}
+T {re-arm: discharges r into a falling VDD; long: its leak counts against MLK} 60 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 640 0 0 {name=MSJ L=16 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l901 lab=r}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l902 lab=VSS}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l903 lab=jd}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l904 lab=VSS}
-T {judge copy, 5 nA while REFOK = 0: holds r low with the loop off, where both copies above only leak} 60 620 0 0 0.2 0.2 {}
+T {judge copy, 5 nA while REFOK = 0: the kick holds until M1 is about half its settled value} 60 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 80 0 0 {name=MXP L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 50 0 1 {name=l121 lab=VDD}
 C {devices/lab_pin.sym} 520 110 0 1 {name=l122 lab=x}
 C {devices/lab_pin.sym} 480 80 0 0 {name=l123 lab=r}
 C {devices/lab_pin.sym} 520 80 0 1 {name=l124 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 80 0 0 {name=MND L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 50 0 1 {name=lnd1 lab=VDD}
+C {devices/lab_pin.sym} 270 110 0 1 {name=lnd2 lab=nd}
+C {devices/lab_pin.sym} 230 80 0 0 {name=lnd3 lab=nd}
+C {devices/lab_pin.sym} 270 80 0 1 {name=lnd4 lab=VDD}
+T {pfet diode of the NB sense} 310 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 220 0 0 {name=MLK L=4 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 190 0 1 {name=llk1 lab=VDD}
+C {devices/lab_pin.sym} 270 250 0 1 {name=llk2 lab=kd}
+C {devices/lab_pin.sym} 230 220 0 0 {name=llk3 lab=VDD}
+C {devices/lab_pin.sym} 270 220 0 1 {name=llk4 lab=VDD}
+T {off lvt pfet: its leak tracks the pull-ups on r, ten times theirs} 310 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 360 0 0 {name=MKD L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 330 0 1 {name=lkd1 lab=kd}
+C {devices/lab_pin.sym} 270 390 0 1 {name=lkd2 lab=VSS}
+C {devices/lab_pin.sym} 230 360 0 0 {name=lkd3 lab=kd}
+C {devices/lab_pin.sym} 270 360 0 1 {name=lkd4 lab=VSS}
+T {leak diode} 310 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 500 0 0 {name=MKC L=4 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 270 470 0 1 {name=lkc1 lab=r}
+C {devices/lab_pin.sym} 270 530 0 1 {name=lkc2 lab=VSS}
+C {devices/lab_pin.sym} 230 500 0 0 {name=lkc3 lab=kd}
+C {devices/lab_pin.sym} 270 500 0 1 {name=lkc4 lab=VSS}
+T {leak copy: holds r low with the loop off, whatever REFOK} 310 480 0 0 0.2 0.2 {}
 T {x = !r; long lvt: conducts at low VDD, leaks little} 560 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 220 0 0 {name=MXN L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 190 0 1 {name=l125 lab=x}
@@ -193,19 +217,19 @@ C {devices/lab_pin.sym} 520 250 0 1 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 480 220 0 0 {name=l127 lab=r}
 C {devices/lab_pin.sym} 520 220 0 1 {name=l128 lab=VSS}
 T {weak nfet: x stays high until r is near VDD} 560 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 360 0 0 {name=MK L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 360 0 0 {name=MK L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l129 lab=PB}
 C {devices/lab_pin.sym} 520 390 0 1 {name=l130 lab=VSS}
 C {devices/lab_pin.sym} 480 360 0 0 {name=l131 lab=x}
 C {devices/lab_pin.sym} 520 360 0 1 {name=l132 lab=VSS}
-T {kick: pulls PB low, uA while x is high} 560 340 0 0 0.2 0.2 {}
+T {kick: pulls PB low while x is high; L = 4 limits the surge} 560 340 0 0 0.2 0.2 {}
 T {refok: PB copy against a judge from VDD through R} 1000 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 80 0 0 {name=MJS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 80 0 0 {name=MJS L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 50 0 1 {name=l133 lab=VDD}
 C {devices/lab_pin.sym} 1020 110 0 1 {name=l134 lab=jt}
 C {devices/lab_pin.sym} 980 80 0 0 {name=l135 lab=REFOK}
 C {devices/lab_pin.sym} 1020 80 0 1 {name=l136 lab=VDD}
-T {judge on only while REFOK = 0} 1060 60 0 0 0.2 0.2 {}
+T {judge on only while REFOK = 0; lvt: the judge runs from low VDD; L = 2: leaks little once REFOK = 1} 1060 60 0 0 0.2 0.2 {}
 T {judge R: 18 units, same type as R: corners cancel} 1400 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 120 0 0 {name=RJ1 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 90 0 1 {name=l137 lab=jt}
@@ -303,12 +327,12 @@ C {devices/lab_pin.sym} 1020 670 0 1 {name=l204 lab=c}
 C {devices/lab_pin.sym} 980 640 0 0 {name=l205 lab=PB}
 C {devices/lab_pin.sym} 1020 640 0 1 {name=l206 lab=VDD}
 T {PB unit copy: c rises once I_u beats the judge} 1060 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 780 0 0 {name=MCA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 780 0 0 {name=MCA L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 750 0 1 {name=l207 lab=c}
 C {devices/lab_pin.sym} 1020 810 0 1 {name=l208 lab=VDD}
 C {devices/lab_pin.sym} 980 780 0 0 {name=l209 lab=VDD}
 C {devices/lab_pin.sym} 1020 780 0 1 {name=l210 lab=VDD}
-T {re-arm: discharges c into a falling VDD} 1060 760 0 0 0.2 0.2 {}
+T {re-arm: discharges c into a falling VDD; long: leaks little onto c} 1060 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 920 0 0 {name=MXR L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 890 0 1 {name=l211 lab=c}
 C {devices/lab_pin.sym} 1020 950 0 1 {name=l212 lab=VSS}
@@ -331,13 +355,13 @@ C {devices/lab_pin.sym} 1820 670 0 1 {name=l222 lab=VSS}
 C {devices/lab_pin.sym} 1780 640 0 0 {name=l223 lab=c}
 C {devices/lab_pin.sym} 1820 640 0 1 {name=l224 lab=VSS}
 T {weak nfet: high trip on slow c} 1860 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=MB2P L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=MB2P L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l225 lab=VDD}
 C {devices/lab_pin.sym} 1820 810 0 1 {name=l226 lab=REFOK}
 C {devices/lab_pin.sym} 1780 780 0 0 {name=l227 lab=cb}
 C {devices/lab_pin.sym} 1820 780 0 1 {name=l228 lab=VDD}
-T {output buffer: clean REFOK} 1860 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 920 0 0 {name=MB2N L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output: long narrow regular pfet, lvt nfet: at fs below 0.4 V an off pfet out-leaks an on nfet} 1860 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 920 0 0 {name=MB2N L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 890 0 1 {name=l229 lab=REFOK}
 C {devices/lab_pin.sym} 1820 950 0 1 {name=l230 lab=VSS}
 C {devices/lab_pin.sym} 1780 920 0 0 {name=l231 lab=cb}
@@ -495,3 +519,9 @@ C {devices/lab_pin.sym} 3400 -470 0 1 {name=lw2 lab=VSS}
 C {devices/capa.sym} 3400 -400 0 0 {name=Cw47 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 3400 -430 0 1 {name=lw3 lab=m4m}
 C {devices/lab_pin.sym} 3400 -370 0 1 {name=lw4 lab=VSS}
+C {devices/capa.sym} 3400 -300 0 0 {name=Cw48 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3400 -330 0 1 {name=lw5 lab=nd}
+C {devices/lab_pin.sym} 3400 -270 0 1 {name=lw6 lab=VSS}
+C {devices/capa.sym} 3400 -200 0 0 {name=Cw49 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3400 -230 0 1 {name=lw7 lab=kd}
+C {devices/lab_pin.sym} 3400 -170 0 1 {name=lw8 lab=VSS}

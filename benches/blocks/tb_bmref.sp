@@ -1,7 +1,9 @@
-* por_bmref block bench: settled current, start-up branch, refok on a slow ramp, dips
+* por_bmref block bench: settled current, start-up branch, refok from 0 V on a ramp of tramp, dips, start from off
 .param tramp=10m
+* print step, and so the largest time step: a hundredth of the ramp, at most 1 us
+.param tstep={min(1u, tramp/100)}
 
-* supply through its source impedance: 10 ms ramp, hold, then dips to 1.0, 0.5 and 0 V
+* supply through its source impedance: ramp, hold, then dips to 1.0, 0.5 and 0 V
 .param td1={tramp+1m}
 .param td2={td1+400u}
 .param td3={td2+400u}
@@ -36,7 +38,7 @@ XL3 L3 L3 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 XN1 N1 NB 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 Vnunit VDD N1 0
 
-* a second cell held in the off state at full supply: the kick must start it
+* a second cell held in the off state at full supply, every current zero: the kick must start it
 Vsupply2 supply2 0 {vdd}
 Rsupply2 supply2 VDD2 1
 Cdecouple2 VDD2 0 100n
@@ -47,7 +49,7 @@ XL4 L4 L4 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 Cpb2 PB2 0 5f
 Cnb2 NB2 0 5f
 Crefok2 REFOK2 0 5f
-.ic v(VDD2)={vdd} v(supply2)={vdd} v(PB2)={vdd} v(NB2)=0 v(x2.r)=0 v(x2.c)=0 v(U4)={vdd} v(L4)=0
+.ic v(VDD2)={vdd} v(supply2)={vdd} v(PB2)={vdd} v(NB2)=0 v(x2.nd)={vdd} v(x2.r)=0 v(x2.c)=0 v(U4)={vdd} v(L4)=0
 
 * top-level wire load and the refok reader
 Cpb PB 0 5f
@@ -56,11 +58,13 @@ Crefok REFOK 0 5f
 XIP REFOKB REFOK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XIN REFOKB REFOK 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 
-.tran 1u {tend} uic
+* gear: trapezoidal integration rings on the diode loads' gate current and corrupts i(Vunit)
+.option method=gear
+.tran {tstep} {tend} uic
 .save v(VDD) v(REFOK) i(Vunit2) v(REFOK2) v(VDD2) v(pt1) v(pt2) v(pt3) v(ptr) i(Vunit) i(Vnunit) i(Vcell)
-+ @m.x1.xmsn2.msky130_fd_pr__nfet_01v8_lvt[id] @m.x1.xmxn.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.x1.xmxp.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xmk.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.x1.xmsa.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xmnd.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xmlk.msky130_fd_pr__pfet_01v8_lvt[id] @m.x1.xmxp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.x1.xmk.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
 run
 let tr = v(ptr)[0]
@@ -71,16 +75,25 @@ let n = length(time)
 let unit = i(Vunit)
 let vd = v(VDD)
 let ok = v(REFOK) gt (0.5 * vd)
+let dt = time[1,n-1] - time[0,n-2]
 
 * settled figures: mean over the last 200 us before the first dip
 let win = (time gt (t1 - 200u)) & (time lt t1)
 let nwin = (mean(win) * n)
 let usettled = (mean(win * unit) * n) / nwin
-let nsettled = (mean(win * i(Vnunit)) * n) / nwin
-let itotal = (mean(win * i(Vcell)) * n) / nwin
-let istart = (mean(win * (abs(@m.x1.xmsn2.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.x1.xmxn.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.x1.xmk.msky130_fd_pr__nfet_01v8_lvt[id]) + abs(@m.x1.xmsa.msky130_fd_pr__pfet_01v8_lvt[id]))) * n) / nwin
-let okend = (mean(win * ok) * n) / nwin
-if (usettled gt 1e-9)
+* a reference that never started: every figure below reads as failed
+if (usettled lt 1e-9)
+  echo "unit_na = 0"
+  echo "refok_early_us = 1e6"
+  echo "refok_rise_pct = 0"
+  echo "kick_us = 1e6"
+end
+if (usettled ge 1e-9)
+  let nsettled = (mean(win * i(Vnunit)) * n) / nwin
+  let itotal = (mean(win * i(Vcell)) * n) / nwin
+* start-up branch: every start-up device's own current, from VDD or from PB
+  let istart = (mean(win * (abs(@m.x1.xmnd.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xmsp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xmlk.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xmxp.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.x1.xmk.msky130_fd_pr__nfet_01v8_lvt[id]))) * n) / nwin
+  let okend = (mean(win * ok) * n) / nwin
   let u_na = usettled * 1e9
   let n_na = nsettled * 1e9
   let tot_na = itotal * 1e9
@@ -91,21 +104,39 @@ if (usettled gt 1e-9)
   echo "startup_na = $&st_na"
   echo "refok_settled = $&okend"
 
-* refok rise on the ramp: supply and unit-current fraction where it last rises
-  let tlow = vecmax(time * (1 - ok) * (time lt tr))
-  let tok = vecmin(time + (time le tlow) * 1)
-  if tok lt tr
-    let at = time eq tok
-    let vok = (mean(at * vd) * n)
-    let fok = (mean(at * unit) * n) / usettled * 100
+* power-up, from 0 V until the first dip: time with refok high while the unit is below 70 % of settled
+  let pwr = time lt t1
+  let early = ok & (unit lt (0.7 * usettled)) & pwr
+  let et = (mean(dt * early[1,n-1]) * (n - 1)) * 1e6
+  echo "refok_early_us = $&et"
+* the same from VDD above 0.8 V only, as before
+  let bad = early & (vd gt 0.8)
+  let badt = (mean(dt * bad[1,n-1]) * (n - 1)) * 1e6
+  echo "refok_bad_us = $&badt"
+
+* refok's last rise in the power-up: supply and unit-current fraction there
+  let tlow = vecmax(time * (1 - ok) * pwr)
+  let tok = vecmin(time + ((time le tlow) | (1 - pwr)) * 1)
+  let at = time eq tok
+  let vok = (mean(at * vd) * n)
+  let fok = (mean(at * unit) * n) / usettled * 100
+  if (tok lt t1)
     echo "refok_rise_v = $&vok"
     echo "refok_rise_pct = $&fok"
+  else
+    echo "refok_rise_pct = 0"
   end
-* running point on the ramp: supply after which the unit stays within 10 %
-  let outr = (abs(unit - usettled) gt (0.1 * usettled)) & (time lt tr)
+* running point on the ramp: supply after which the unit stays within 10 %, and time after VDD passes 1.2 V
+  let outr = (abs(unit - usettled) gt (0.1 * usettled)) & pwr
   let trun = vecmax(time * outr)
   let vrun = (mean((time eq trun) * vd) * n)
   echo "running_v = $&vrun"
+  let t12 = vecmin(time + (vd lt 1.2) * 1)
+  let lat = (trun - t12) * 1e6
+  if lat lt 0
+    let lat = 0
+  end
+  echo "running_us = $&lat"
 
 * the cell started from the off state by its kick
   let outk = abs(i(Vunit2) - usettled) gt (0.1 * usettled)
@@ -115,13 +146,9 @@ if (usettled gt 1e-9)
   let tok2 = vecmin(time + (1 - ok2) * 1) * 1e6
   echo "kick_refok_us = $&tok2"
 
-* time with refok high while the unit is below 70 % of settled, supply above 0.8 V
-  let dt = time[1,n-1] - time[0,n-2]
-  let bad = ok & (unit lt (0.7 * usettled)) & (vd gt 0.8)
-  let badt = (mean(dt * bad[1,n-1]) * (n - 1)) * 1e6
-  echo "refok_bad_us = $&badt"
-
-* each dip: unit at the end of the low level, restart time, refok low time after it
+* each dip: unit at the end of the low level, restart time, refok low time after it,
+* and time with refok high while the unit is below 10 % (the loop off) from the dip's start, VDD above
+* 0.1 V (with VDD gone refok floats at a residue of a few hundred mV that nothing reads)
   foreach d 1 2 3
     let td = t$d
     let trec = td + 62u
@@ -137,10 +164,13 @@ if (usettled gt 1e-9)
     let lowv = (1 - ok) & after
     let lowt = (mean(dt * lowv[1,n-1]) * (n - 1)) * 1e6
     let okfin = (mean(((time gt (td + 380u)) & (time lt (td + 390u))) * ok) * n) / (mean((time gt (td + 380u)) & (time lt (td + 390u))) * n)
+    let offv = ok & (vd gt 0.1) & (unit lt (0.1 * usettled)) & (time gt td) & (time lt (td + 390u))
+    let offt = (mean(dt * offv[1,n-1]) * (n - 1)) * 1e6
     echo "dip{$d}_unit_pct = $&ubot"
     echo "dip{$d}_restart_us = $&rs"
     echo "dip{$d}_refok_low_us = $&lowt"
     echo "dip{$d}_refok_end = $&okfin"
+    echo "dip{$d}_refok_off_us = $&offt"
   end
 end
 .endc
