@@ -29,15 +29,25 @@ XL1 L1 L1 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 p
 .control
 run
 
+* on an even 20 ns grid, the unit current as a 100 ns running mean: a switching edge elsewhere in the macro
+* pushes a displacement current of tens of per cent through the diode load's gate for a fraction of a ns
+linearize v(VDD) i(Vunit) v(xmacro.REFOK)
+let n = length(time)
+let u = i(Vunit)
+let unit = (u[0,n-5] + u[1,n-4] + u[2,n-3] + u[3,n-2] + u[4,n-1]) / 5
+let t = time[2,n-3]
+let vd = v(VDD)[2,n-3]
+let rok = v(xmacro.REFOK)[2,n-3]
+let m = length(t)
+
 * settled value at the end; last time outside 10 %
-let unit = i(Vunit)
-let settled = unit[length(unit)-1]
+let settled = unit[m-1]
 let outside = abs(unit - settled) gt (0.1 * abs(settled))
-let above = v(VDD) gt 1.2
-let tcross = vecmin(time + (1 - above) * 1)
-let tlast = vecmax(time * outside)
+let above = vd gt 1.2
+let tcross = vecmin(t + (1 - above) * 1)
+let tlast = vecmax(t * outside)
 * a reference that never starts, or a supply that never passes 1.2 V, reads as late as the whole run
-let late = (time[length(time)-1] - 0) * 1e6
+let late = (t[m-1] - 0) * 1e6
 if (settled gt 1e-9) & (tcross lt 0.5)
   let late = (tlast - tcross) * 1e6
   if late lt 0
@@ -49,13 +59,12 @@ let settled_na = settled * 1e9
 echo "unit_na = $&settled_na"
 
 * time with refok high while the unit is below 70 % of settled, from 0 V; as long as the run if it never started
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let ok = v(xmacro.REFOK) gt (0.5 * v(VDD))
+let dt = t[1,m-1] - t[0,m-2]
+let ok = rok gt (0.5 * vd)
 let early = ok & (unit lt (0.7 * settled))
-let et = (time[length(time)-1] - 0) * 1e6
+let et = (t[m-1] - 0) * 1e6
 if (settled gt 1e-9)
-  let et = (mean(dt * early[1,n-1]) * (n - 1)) * 1e6
+  let et = (mean(dt * early[1,m-1]) * (m - 1)) * 1e6
 end
 echo "refok_early_us = $&et"
 
