@@ -343,6 +343,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=CC model=cap_mim_m3_1 W=5 L
 C {devices/lab_pin.sym} 1400 470 0 1 {name=l215 lab=c}
 C {devices/lab_pin.sym} 1400 530 0 1 {name=l216 lab=VSS}
 T {50 fF: c rises after the loop has settled} 1440 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 920 0 0 {name=CR model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 890 0 1 {name=lcr1 lab=REFOK}
+C {devices/lab_pin.sym} 2200 950 0 1 {name=lcr2 lab=VSS}
+T {32 fF: REFOK stays low on a fast edge, where its drivers and readers would split it at VDD/2} 2240 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 500 0 0 {name=MB1P L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l217 lab=VDD}
 C {devices/lab_pin.sym} 1820 530 0 1 {name=l218 lab=cb}
