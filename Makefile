@@ -19,7 +19,7 @@ venv: $(VENV)/.installed
 $(VENV)/.installed: tools/venv.sh
 	tools/venv.sh $(VENV)
 
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc tools/netlist.sh
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc tools/netlist.sh
 	tools/netlist.sh $* build/xschem
 
 # the drawn core from its script; magic writes the generated cells beside it
