@@ -43,6 +43,8 @@ def main(argv=sys.argv[1:]):
         levels = thresholds(folder, (0, 15))
         print(f"vrise_lowest_v = {levels[0]:.6g}")
         print(f"vrise_highest_v = {levels[15]:.6g}")
+        # the untrimmed threshold: the middle of the trim range
+        print(f"vrise_mid_v = {(levels[0] + levels[15]) / 2:.6g}")
 
 
 if __name__ == "__main__":

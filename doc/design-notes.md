@@ -443,3 +443,103 @@ the kit's nfet corner, and the resistor corner adds −14 / +18 mV through the s
 perfect reference leaves about −73 / +77 mV. Cutting it further needs a current that cancels part of
 the stack's V_GS, of some 200 nA with about 40 more string units (estimate, not simulated). The trim
 reach holds at all five corners, which is what the target protects.
+
+## Start-up qualification (por_bmref, por_settle)
+
+Block figures from `tb_bmref` on the schematic (`tools/block.sh`) at the seven corners tt, ss_cold,
+ff_hot, sf_rchigh, sf_rclow, fs_rchigh and fs_rclow, on ramps of 1 µs to 10 ms; macro figures from
+`signoff sim` with the extracted core. In sky130A's fs corner the nfets are the slow devices and the
+pfets the fast ones.
+
+**REFOK followed VDD from 0 V at fs, and the start-up kick stayed off.** Below about 0.4 V at fs an off
+pfet out-conducts an on nfet: at 0.3 V, 27 C, pfet_01v8 W = 0.84, L = 0.15 leaks 75 pA at V_GS = 0
+while nfet_01v8 W = 0.42, L = 0.15 passes 0.9 pA at V_GS = 0.3 V. The sense node, its inverter and
+REFOK all sat at VDD (probe at 0.36 V: c 0.324, cb 0.337, REFOK 0.358 V), and the output inverter could
+not pull REFOK low until VDD passed about 0.45 V. By then REFOK had switched the judge current off, and
+the kick's sense node r was held up by the leakage of MSP and of the lvt re-arm pfet MSA (about 360 pA),
+so the kick never fired: in the macro, 4 of 10 samples at fs_rclow released RST 394 to 438 µs after a
+1 ms ramp, and at fs_rchigh 2 of 10 never started (`signoff run signoff/andonreset_skew.toml`, and a
+copy with fs_rchigh). REFOK's pull-up is now a long, narrow regular-Vt pfet and its pull-down a wide
+lvt nfet, and the re-arm pfets MSA and MCA are L = 8. tb_bmref at fs_rchigh, 10 ms: REFOK rises at
+0.75 V with 86 % of the settled current, where it read 0.9 mV.
+
+**The kick depended on REFOK.** Its sense node was pulled low by a copy of the judge current, which
+flows only while REFOK = 0. The kick now senses M1 through the NB copy MSN, a pfet diode MND and its
+copy MSP onto r, against a mirrored off-pfet leakage (MLK into MKD, copied by MKC) that is about ten
+times the leakage of r's pull-ups at every corner. The kick fires whenever the loop current is low,
+whatever REFOK reads: a cell held off at full supply starts in 2.5 to 5.0 µs at every corner.
+
+**Sensing PB let the kick go at 7 % of the current on a 100 µs ramp at ff_hot.** PB's own charging
+current read as loop current (M3 4.5 nA, M2 1.5 nA, M1 0.2 nA), and the loop then crawled while M4's
+few nA charged about 1.3 pF on NB; REFOK rose at 0.88 V with 51 %. Sensing M1 on the NB side gives 87 %.
+A pfet mirror of the judge current onto r was tried and not kept: its sub-nA current went into the
+ramp's coupling on the mirror gate, and the kick fired only at 1.0 V with a 16-fold overshoot.
+
+**A regular-Vt judge switch starved the judge at low VDD.** REFOK rose at 0.445 V with 51 % at ff_hot
+on a 10 ms ramp. MJS is lvt with L = 2, which keeps the judge running from low VDD and cuts its leakage;
+the cell's current at ff_hot went from 162 to 126 nA.
+
+**REFOK sat at VDD/2 on a 1 µs edge between 0.18 and 0.44 V at sf, fs and ff_hot.** The capacitive split
+between REFOK's drivers and its readers set it there. A 32 fF MIM on REFOK holds it at 0.16 VDD at most
+(macro, fs_rclow, 1 µs).
+
+**Trapezoidal ringing in the block bench.** At ss_cold on a 10 µs ramp the measured unit current swung
+between 10 % and 250 % from step to step while PB moved smoothly. tb_bmref and the start-up bench use
+`.option method=gear`.
+
+**A sub-ns displacement current read as a late reference.** When the detector trips, its edges push a
+fraction of a nanosecond of current through the measuring diode's gate: −12 % at ff_hot on a 1 ms ramp
+(late_us 120.5 µs) and up to −32 % in fs samples, with the old cell as with the new. The start-up bench
+takes the unit current as a 100 ns running mean, which leaves the reference's own settling, microseconds
+long, as it was.
+
+**Not fixed: REFOK does not fall in a 0.5 V dip at ss_cold, sf_rchigh and sf_rclow,** where the loop
+runs at 5 to 6 % and the only always-on sense is a leakage copy of femtoamps; a defined current at 0.5 V
+would cost a resistor current from VDD. The settle hold re-arms in dips on its own (below).
+
+**A decision taken while the reference started was kept by the hysteresis.** Ramps of 10 and 30 µs that
+stopped 15 mV under V_rise or 20 mV over V_fall released RST and raised DET at tt, ss_cold and ff_hot,
+a 0.5 V dip that recovered 15 mV under V_rise did at ss_cold, and DET rose below V_fall on a 100 µs ramp
+at ff_hot (`signoff run signoff/andonreset.toml`, rows stall_* and det_early_ramps, on the landed tree).
+REFOK rises at 85 to 92 % of the settled current on slow ramps and during the start-up overshoot on
+1 µs and 10 µs ramps, so it cannot qualify the current to the few per cent that 15 mV needs. The new
+leaf por_settle holds the comparator in "below" through the REARM force (MR in por_vstack, the `ab`
+force in por_vdet) from power-up until a capacitor SC of about 100 fF, charged by a PB copy of 1/8
+unit once REFOK = 1 and VDD is above a detector level, crosses a Schmitt trigger: about 20 µs after
+REFOK at ff_hot on a 10 µs ramp. The same force is FRC = HOLD or REARM.
+
+**The hold lifting kicked the reference, and ref_startup read 29.7 µs at ss_cold on a 1 µs ramp.** When
+MR lets go, the PB copies of por_vstack go from triode to saturation and pull PB up by about 20 %, and
+the timer's copy turning on added 30 % more. The timer now dumps its copy's current to VSS through MU
+while `lo` = 1, so the copy is saturated before `lo` falls, and the hold is shorter on fast ramps:
+16.8 µs with the old reference, 10.4 µs with the new one (startup, ss_cold, 1 µs).
+
+**SC was not drained in the 0.5 V dip at ss_cold.** MS's drain junction clamped SC to VDD + 0.6 V, so
+the re-arm pfets never turned on, and the detector's NB sink ran at 6 % of its current; SC read 0.63 V at
+the end of the dip and the release came 205 µs after it. SC is now drained also by `lo` = 1 after a
+release (WT = 0), unless the force is already on, besides REFOK = 0, a supply below the detector level,
+and a copy of the timer's re-arm into a falling VDD for dips down to 0 V.
+
+**The 1.0 V dip at ss_cold with 1.98 V gave 198.7 µs.** The supply detector switched at 1.06 V, so SC was
+held drained through the whole dip. MP1 is one PB unit in W/L, which puts the level at 0.54 V (ff_hot)
+to 0.89 V (ss_cold).
+
+**A regular-Vt sink on SC lengthened the hold at ss_cold on 1 µs ramps by 28 µs** (ref_startup
+27.6 µs). It was removed. Large NB and PB gate loads in the hold slowed REFOK at ff_hot on a 10 µs ramp
+from 12.5 to 18.7 µs (block probe), so its copies are small.
+
+**The hold's time came on top of the release delay.** ss_cold with 1.98 V on a 1 µs ramp went from 187
+to 209.7 µs, and a uniformly shorter timer would have shortened the slow cases at ff_hot. The timer's
+spread between those ends was 2.28 times. A deeper body-effect charge stack gave 2.11; a capacitor
+kicked by the inverse of `lo` gave 1.37 but let C1 follow VDD where `lo` stays 0 in a deep dip
+(tb_rearm, `lo` held at 0: hold 0 %), so it was dropped. Kept: a regular-Vt NB copy MSK that takes a
+larger share of the charge current at fast and hot corners, 1.5 times, switched off by WT after the
+release (it drew 9 nA at tt until then). C1 is now four equal 10.5 × 10.5 µm units, about 0.9 pF, which
+the kit's generator can draw.
+
+**Not fixed: after a 0 V or 0.25 V dip at ss_cold and tt SC is left at 0.27 to 0.51 V,** so the hold
+lasts 11.5 to 13.8 µs after the recovery, with the reference 4 to 8 % above its settled value when it
+lifts (a higher current raises the threshold, so the decision errs towards "below"). Wider re-arm
+devices left SC at 0.14 to 0.22 V but lengthened the delay after a 0.25 V dip at ss_cold to about
+190 µs. Dips that stay between the detector level and V_fall get no hold at the recovery, since the hold
+recharges in the dip while the reference keeps running there.
