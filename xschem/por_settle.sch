@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1520 1120 0 1 {name=l99 lab=SC}
 C {devices/lab_pin.sym} 1520 1180 0 1 {name=l100 lab=t1}
 C {devices/lab_pin.sym} 1480 1150 0 0 {name=l101 lab=LO}
 C {devices/lab_pin.sym} 1520 1150 0 1 {name=l102 lab=VSS}
-T {stops once HOLD is set: fb = !(HOLD or REARM)} 1560 1130 0 0 0.2 0.2 {}
+T {stops once HOLD is set: fb = !(HOLD or REARM or rmx)} 1560 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1300 0 0 {name=MT2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1270 0 1 {name=l103 lab=t1}
 C {devices/lab_pin.sym} 1520 1330 0 1 {name=l104 lab=t2}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1520 1420 0 1 {name=l107 lab=t2}
 C {devices/lab_pin.sym} 1520 1480 0 1 {name=l108 lab=VSS}
 C {devices/lab_pin.sym} 1480 1450 0 0 {name=l109 lab=fb}
 C {devices/lab_pin.sym} 1520 1450 0 1 {name=l110 lab=VSS}
-T {FRC = HOLD or REARM: MR in por_vstack and the ab force in por_vdet} 1700 -480 0 0 0.3 0.3 {}
+T {FRC = HOLD or REARM or rmx: MR in por_vstack and the ab force in por_vdet} 1700 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -400 0 0 {name=MO1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l111 lab=VDD}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l112 lab=o1}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1720 -400 0 1 {name=l114 lab=VDD}
 T {lvt: FRC follows VDD at start} 1760 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -250 0 0 {name=MO2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -280 0 1 {name=l115 lab=o1}
-C {devices/lab_pin.sym} 1720 -220 0 1 {name=l116 lab=fb}
+C {devices/lab_pin.sym} 1720 -220 0 1 {name=l116 lab=o2}
 C {devices/lab_pin.sym} 1680 -250 0 0 {name=l117 lab=REARM}
 C {devices/lab_pin.sym} 1720 -250 0 1 {name=l118 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=MO3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -263,3 +263,52 @@ C {devices/lab_pin.sym} 2300 1230 0 1 {name=l168 lab=VSS}
 C {devices/capa.sym} 2300 1300 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 2300 1270 0 1 {name=l169 lab=fb}
 C {devices/lab_pin.sym} 2300 1330 0 1 {name=l170 lab=VSS}
+T {third NOR input: REARM stretched by 4 to 10 us} 1760 440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 500 0 0 {name=MO7 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 470 0 1 {name=lx1 lab=o2}
+C {devices/lab_pin.sym} 1720 530 0 1 {name=lx2 lab=fb}
+C {devices/lab_pin.sym} 1680 500 0 0 {name=lx3 lab=rmx}
+C {devices/lab_pin.sym} 1720 500 0 1 {name=lx4 lab=VDD}
+T {L = 2: little crowbar while rmx falls} 1760 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 650 0 0 {name=MO8 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 620 0 1 {name=lx5 lab=fb}
+C {devices/lab_pin.sym} 1720 680 0 1 {name=lx6 lab=VSS}
+C {devices/lab_pin.sym} 1680 650 0 0 {name=lx7 lab=rmx}
+C {devices/lab_pin.sym} 1720 650 0 1 {name=lx8 lab=VSS}
+T {stretch: the force lasts past REARM, so PB has settled from its kick when the comparator is let go, whatever the pulse width} 1760 740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 800 0 0 {name=MXI1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=lx9 lab=VDD}
+C {devices/lab_pin.sym} 1720 830 0 1 {name=lx10 lab=rmb}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=lx11 lab=REARM}
+C {devices/lab_pin.sym} 1720 800 0 1 {name=lx12 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 950 0 0 {name=MXI2 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 920 0 1 {name=lx13 lab=rmb}
+C {devices/lab_pin.sym} 1720 980 0 1 {name=lx14 lab=VSS}
+C {devices/lab_pin.sym} 1680 950 0 0 {name=lx15 lab=REARM}
+C {devices/lab_pin.sym} 1720 950 0 1 {name=lx16 lab=VSS}
+T {rmb = !REARM} 1760 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 1100 0 0 {name=MXA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1070 0 1 {name=lx17 lab=VDD}
+C {devices/lab_pin.sym} 1720 1130 0 1 {name=lx18 lab=rmx}
+C {devices/lab_pin.sym} 1680 1100 0 0 {name=lx19 lab=rmb}
+C {devices/lab_pin.sym} 1720 1100 0 1 {name=lx20 lab=VDD}
+T {charges rmx to VDD while REARM = 1} 1760 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1250 0 0 {name=MXB L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 1220 0 1 {name=lx21 lab=rmx}
+C {devices/lab_pin.sym} 1720 1280 0 1 {name=lx22 lab=VSS}
+C {devices/lab_pin.sym} 1680 1250 0 0 {name=lx23 lab=NB}
+C {devices/lab_pin.sym} 1720 1250 0 1 {name=lx24 lab=VSS}
+T {NB copy, 1/5 unit: 10 nA; the stretch follows 1/I, as PB's settling does} 1760 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1400 0 0 {name=CX model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1370 0 1 {name=lx25 lab=rmx}
+C {devices/lab_pin.sym} 1700 1430 0 1 {name=lx26 lab=VSS}
+T {about 55 fF: 10 us at ss_cold, 4 us at ff_hot} 1760 1390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 1400 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2300 1370 0 1 {name=lx27 lab=o2}
+C {devices/lab_pin.sym} 2300 1430 0 1 {name=lx28 lab=VSS}
+C {devices/capa.sym} 2300 1500 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2300 1470 0 1 {name=lx29 lab=rmb}
+C {devices/lab_pin.sym} 2300 1530 0 1 {name=lx30 lab=VSS}
+C {devices/capa.sym} 2300 1600 0 0 {name=Cw21 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2300 1570 0 1 {name=lx31 lab=rmx}
+C {devices/lab_pin.sym} 2300 1630 0 1 {name=lx32 lab=VSS}
