@@ -6,7 +6,7 @@ from andonreset.dips import dip
 from andonreset.spice import SpiceError
 
 HOLD = 300e-6
-RAMPS = ("3u", "10u", "30u", "100u")
+RAMPS = ("3u", "10u", "30u", "100u", "1m")
 POWERUP = 1e-3
 DIP = 1.5e-3
 

@@ -160,3 +160,51 @@ a status names another run, its figures come from the CI run of the landed tree,
      - One loaded deck for all trials of a sample; the same seed gives the same draw in the sample's later decks.
      - vrise_trimmed_mc (20 samples at 0, 27 and 70 C)
      - Closed: every sample between 1.421 and 1.510 V (CI run of the landed tree (``.ci/run``), extracted core, schematic leaves).
+   * - R4-1
+     - A decision taken while the reference starts is kept by the hysteresis: trimmed, a supply ramped in 10 µs or 30 µs to 15 mV under V_rise, or to 20 mV over V_fall, and held releases RST about 100 µs later with DET high (tt, ss_cold, ff_hot); a 0.5 V dip recovering to 15 mV under V_rise does at ss_cold; DET pulses high near 0.9 V in 3 of 30 samples at ff_hot on 1 ms ramps and once on a 100 µs ramp.
+     - high
+     - por_settle holds the comparator in "below" through the REARM force (MR, and the ``ab`` force) from power-up until a 100 fF capacitor, charged by a 1/8-unit PB copy once REFOK = 1 and VDD is up, crosses a Schmitt trigger; it is drained while REFOK = 0, by ``lo`` = 1 after a release, and by a re-arm pfet into a falling VDD down to 0 V. The force is stretched past REARM by 5 to 12 µs so that PB has settled when it lifts.
+     - stall (rows stall_hold, stall_det, stall_dip_hold, stall_dip_det); det_early_ramps (10, 100 and 300 µs ramps); det_early_mc (20 samples, ff_hot); all at every corner
+     - Closed: RST at least 99.44 % of VDD and no DET edge in every stall run, 99.41 % after the dip; det_early 0 on every ramp and sample (``signoff run signoff/andonreset.toml``, extracted core, schematic leaves). Open at the edges: after a 0 V or 0.25 V dip the hold lasts 11.5 to 13.8 µs with the reference 4 to 8 % high, and a dip that stays between 0.55 to 0.9 V and V_fall gets no hold (``doc/design-notes.md``).
+   * - R4-2
+     - At fs REFOK follows VDD from 0 V, which switches the kick off: 3 of 10 samples at fs start on leakage and release RST 420 to 470 µs after a 1 ms ramp, and at fs with low resistors 10 of 30 samples have no crossing up to 1.98 V.
+     - high
+     - Cause: at fs an off pfet out-conducts an on nfet below about 0.4 V, so REFOK's inverters sat at VDD, and the kick's sense node was released only by the REFOK-gated judge. REFOK's output stage is a long regular-Vt pull-up and a wide lvt pull-down, its re-arm pfets L = 8; the kick senses M1 on the NB side against a mirrored off-pfet leakage, whatever REFOK reads.
+     - skew configuration: ref_startup and the power-up rows at sf_rchigh and fs_rclow, with 10 samples at fs_rclow; tb_bmref at seven corners from 1 µs to 10 ms
+     - Closed: REFOK low until the loop runs at every corner, ramp and sample run; start-up at most 10.6 µs, releases 71.8 to 96.9 µs after a 1 ms ramp in every fs sample (``signoff run signoff/andonreset_skew.toml``). Before: 4 of 10 fs_rclow samples released 394 to 438 µs after the ramp, start-up 1200 µs.
+   * - R4-3
+     - The untrimmed threshold moves 190 mV between the skew corners, and trim_reach_up reads 1.4678 V at sf with high resistors (30 samples).
+     - high
+     - A budget at code 8 put −59/+59 mV in the stack's V_GS (the kit's nfet corner), −14/+10 mV in the PB copies' ratio, −14/+14 mV in the reference and −15/+21 mV in the resistor corner through the stack. The PB copies are drawn as the reference's diode (one W = 4 finger a half), which takes their term under 1 mV, and the codes are re-centred (80 µm units, 11 base units).
+     - skew configuration: trim_reach_down, trim_reach_up (30 samples), vrise_untrimmed, vrise_trimmed at 0, 27 and 70 C
+     - Partly closed: reach holds at all five corners (worst up 1.4873 V at sf_rchigh, worst down 1.4423 V at ss_cold). Open: the untrimmed threshold still moves −83 and +88 mV from tt against the ±60 mV target, pending in ``signoff/pending`` after one attempt.
+   * - R4-4
+     - The timer capacitor, one cap_mim_m3_1 of 31.5 × 31.5 µm, is larger than the kit's generator draws (30 µm), so a layout would come out 9 % short.
+     - medium
+     - C1 is four equal 10.5 × 10.5 µm units (about 0.9 pF) and the charge was retuned around the settle hold; the settle and stretch capacitors are single units of 7 and 5 µm.
+     - every delay row
+     - Closed: release 29.2 to 181.1 µs over every power-up, dip, crossing, slow recovery and mismatch row (``signoff run signoff/andonreset.toml``).
+   * - R4-5
+     - The longest delay, ss_cold at 1.98 V on a 1 µs ramp, has no row and reaches 198.8 µs in 20 samples.
+     - medium
+     - To come with the centred delay.
+     - (to come) powerup at ss_cold, 1.98 V, 1 µs, nominal and 20 samples
+     - Open. With the settle hold and the retuned timer the case gives 168.4 µs nominal and 155.9 to 180.7 µs over 20 samples (``signoff sim``, extracted core); no row holds it yet.
+   * - R4-6
+     - The slow-edge lag is still open: a 0.5 V dip recovering over 10 ms to 1.62 V at ff_hot released 18.6 µs after the crossing.
+     - medium
+     - To come with the low-lag front-end.
+     - dip_delay_0v5_slow_lowv; a row that prints V_rise,1ms − V_rise,10ms (to come)
+     - Open. The retuned timer brings the row to 29.2 µs, met, but the comparator's lag is as before.
+   * - R4-7
+     - The planted faults took 732 s of a 24-minute CI run; fault_startup_node re-ran nine start-up combinations with 10 ms ramps.
+     - medium
+     - fault_startup_node fails row ref_startup_fast (1 µs ramp, ss_cold) alone.
+     - ``.ci/run`` on a clean clone
+     - Closed: the three faults take 83 s; the CI time is in the closing record of the landing.
+   * - R4-8
+     - por_vstack cannot serve the 3.3 V domain: its PB copies and restore stage share the stack's supply.
+     - medium
+     - A separate core for the second channel, as the plan's second-domain section gives.
+     - the second domain's device-voltage row (to come)
+     - Open: to come with the second domain.

@@ -37,7 +37,7 @@ XA VA PBA abA loA capA wtA RSTA DETA gA chain stuck=1 refrun=0
 XB VB PBB abB loB capB wtB RSTB DETB gB chain stuck=0 refrun=0
 Vpd pdip 0 {vdip}
 
-.tran 5n {tdip+300u} 0 20n
+.tran 5n {tdip+450u} 0 20n
 .save v(VA) v(loA) v(capA) v(wtA) v(RSTA) v(gA) v(VB) v(loB) v(capB) v(wtB) v(RSTB) v(gB) v(pdip)
 .control
 run

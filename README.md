@@ -10,23 +10,28 @@ a PTAT current, not by the supply's ramp rate. The supply range is 1.62 to 1.98 
 ## Block diagram
 
 ```
- VDD ─┬───────────────┬──────────────────┬──────────────┬───────────────┬─────────────┐
-      │               │                  │              │               │             │
- ┌────┴─────┐ PB NB ┌─┴────────────┐ YB ┌┴───────────┐ ab ┌┴──────────┐ lo ┌┴──────────┐cap┌┴──────────┐ wt ┌────────────┐
- │por_bmref ├──────►│ por_vstack   ├───►│ por_vdet   ├───►│por_schmitt├─┬─►│ por_timer ├──►│por_schmitt├───►│ por_outbuf ├─► RST
- │reference │       │ stack, trim, │◄───┤ restore,   │◄───┤ decide    │ │  │ 2 pF MIM  │   │ wait      │    │            ├─► DET
- │+ start-up├──────►│ comparator   │TB,HB│ gating     │ lo └───────────┘ │  └───────────┘   └───────────┘    └─────▲──────┘
- └──────────┘ REFOK └──────▲───────┘    └──▲─────▲───┘                  └─────────────────────────────────────────┘ lo
-                         REARM          TRIM[3:0] REARM
+ VDD ─┬───────────────┬──────────────────┬──────────────┬───────────────┬─────────────────┬───────────────┐
+      │               │                  │              │               │                 │               │
+ ┌────┴─────┐ PB NB ┌─┴────────────┐ YB ┌┴───────────┐ ab ┌┴──────────┐ lo ┌┴──────────┐ cap ┌┴──────────┐ wt ┌┴───────────┐
+ │por_bmref ├──────►│ por_vstack   ├───►│ por_vdet   ├───►│por_schmitt├─┬─►│ por_timer ├────►│por_schmitt├─┬─►│ por_outbuf ├─► RST
+ │reference │       │ stack, trim, │◄───┤ restore,   │◄───┤ decide    │ │  │ 0.9 pF MIM│     │ wait      │ │  │            ├─► DET
+ │+ start-up│       │ comparator   │TB,HB│ gating     │ lo └───────────┘ │  └───────────┘     └───────────┘ │  └─────▲──────┘
+ └────┬─────┘       └──────▲───────┘    └──▲───▲─────┘                  │ lo                           wt │        │ lo
+      │ REFOK, PB, NB       │ FRC          FRC │   │ TRIM[3:0]            │                                 │
+      │             ┌───────┴──────────────────┴┐                        │                                 │
+      └────────────►│ por_settle + por_schmitt  │◄───────────────────────┴─────────────────────────────────┘
+           REARM ──►│ settle hold, REARM stretch│
+                    └───────────────────────────┘
 ```
 
 | block | contents |
 |---|---|
-| por_bmref | subthreshold beta multiplier of lvt devices (K = 8, 20 res_high_po units), start-up kick, REFOK judged against a resistor current from VDD |
-| por_vstack | the drawn core: two nfet_01v8 diodes (two W = 8 fingers each), a 30-unit res_high_po string (80 µm units) below them with five nfet segment switches, the stack copy with its cascode against two PB copies, the first restore stage, and MR, which turns the copy off under REARM |
-| por_vdet | bit and hysteresis inverters for the switches, second restore stage, REARM and REFOK gating of `ab` |
-| por_schmitt | 6-transistor inverting Schmitt trigger, used for the decision and for the timer |
-| por_timer | 2 pF cap_mim_m3_1 charged by a PB copy (three lvt pfets in series) while `lo` = 0, lvt discharge, re-arm pfets and a latch that drain it in a dip down to 0 V |
+| por_bmref | subthreshold beta multiplier of lvt devices (K = 8, 20 res_high_po units); a start-up kick that senses the loop on the NB side against a mirrored leakage, whatever REFOK reads; REFOK judged against a resistor current from VDD, low while the loop is off |
+| por_settle | the settle hold: a 100 fF MIM charged by a 1/8-unit PB copy once REFOK = 1 and VDD is up, read by a Schmitt trigger; drained while REFOK = 0, by `lo` after a release and by a re-arm pfet into a falling VDD; FRC = hold or REARM, with REARM stretched by 5 to 12 µs, drives the REARM force of the detector |
+| por_vstack | the drawn core: two nfet_01v8 diodes (two W = 8 fingers each), a 30-unit res_high_po string (80 µm units) below them with five nfet segment switches, the stack copy with its cascode against two PB copies, the first restore stage, and MR, which turns the copy off under FRC |
+| por_vdet | bit and hysteresis inverters for the switches, second restore stage, FRC and REFOK gating of `ab` |
+| por_schmitt | 6-transistor inverting Schmitt trigger, used for the decision, for the timer and for the settle hold |
+| por_timer | 0.9 pF of cap_mim_m3_1 in four equal units, charged while `lo` = 0 by a PB copy (three lvt pfets in series) less a regular-Vt NB share that flattens the delay over corners, lvt discharge, re-arm pfets and a latch that drain it in a dip down to 0 V |
 | por_outbuf | RST from `wt`, DET from `lo` |
 
 The leaf cells are xschem schematics in `xschem/`; the top level `spice/andonreset.spice` is
@@ -55,11 +60,13 @@ way are in `doc/design-notes.md`, the design review with the status of every fin
 
 The full datasheet, with the production trim, the yield estimate, the curves and the application
 notes, is `doc/datasheet.md`. The tables below are the datasheet's, written from the reports of the
-CI run named in them (`.ci/run`: `signoff run` on `signoff/andonreset.toml` and
-`signoff/por_vstack.toml`), with ngspice and the sky130A models. `por_vstack` is simulated from its
-extracted layout (Magic, capacitance only); the other five leaves from their schematics, with junction
+CI run named in them (`.ci/run`: `signoff run` on `signoff/andonreset.toml`, `signoff/por_vstack.toml`
+and `signoff/andonreset_skew.toml`), with ngspice and the sky130A models. `por_vstack` is simulated from its
+extracted layout (Magic, capacitance only); the other six leaves from their schematics, with junction
 areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors
-and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low).
+and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low); the skew configuration adds sf_rchigh (sf,
+resistors and capacitors high) and fs_rclow (fs, low), both at 1.8 V and 27 C. In sky130A's corner
+files sf is a fast nfet with slow pfets, and fs the reverse.
 
 Rows of the specification:
 
@@ -143,9 +150,17 @@ Generated by `tools/results.py` from the reports of the CI run of commit 7871e8c
 | vstack_step | largest step of the core's trip voltage between adjacent codes, VDD swept, 100 nA ptat bench current | at most 30 mV | 24.986 mV | ff_hot | 22.693 to 24.986 (3 runs) | 5.014 mV | extracted core, other leaves schematic | pass |
 <!-- /results:project -->
 
-The one row still missed is the 0.5 V dip that recovers over 10 ms to 1.62 V at ff_hot (18.6 µs
-against 20 µs), after six recorded attempts on the comparator (`doc/design-notes.md`); it stands in
-`signoff/pending`, which CI prints. The stretch window of 1.45 to 1.55 V is missed at 70 C (recorded
+The project's rows at the skew corners (start-up, power-up, trim reach and the trimmed threshold, with
+10 mismatch samples at fs_rclow on the start-up and power-up rows):
+
+<!-- results:skew -->
+<!-- /results:skew -->
+
+Every row of the specification and every project row of the macro is met. The one row still missed
+is the project's skew target: the untrimmed threshold moves −83 mV at sf_rchigh and +88 mV at fs_rclow
+from tt, against ±60 mV, because the two nfet_01v8 devices of the stack move with the kit's nfet
+corner; it stands in `signoff/pending`, which CI prints, after one recorded attempt, and the trim
+reach holds at all five corners. The stretch window of 1.45 to 1.55 V is missed at 70 C (recorded
 attempt in the design notes). The four planted faults (a doubled TRIM2 segment, the start-up kick on
 the wrong mirror gate, a string unit left out of the layout, the controller keeping a bit on DET = 0)
 are each caught. The trim controller `por_trim_sar` (`rtl/`) has a self-checking Icarus bench, goes

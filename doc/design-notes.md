@@ -543,3 +543,40 @@ lifts (a higher current raises the threshold, so the decision errs towards "belo
 devices left SC at 0.14 to 0.22 V but lengthened the delay after a 0.25 V dip at ss_cold to about
 190 µs. Dips that stay between the detector level and V_fall get no hold at the recovery, since the hold
 recharges in the dip while the reference keeps running there.
+
+**A 10 µs REARM read a trial differently from a 100 µs one at ss_cold.** With the new reference and the
+re-centred codes, code 6 at ss_cold sits at the held 1.475 V within the comparator's decision time:
+the search picked 6 with a 10 µs REARM and 5 with a 100 µs one, and code 6 read "above" after code 4 and
+"below" after code 7 (`signoff run signoff/andonreset.toml`, rows rearm_code and rearm_sequence). The
+force swings `out` to VDD, the PB copies and their cascodes go into triode, and their channel charge
+kicks PB by +6 to +8 mV when the force starts and −6 mV when it ends; PB settles with a time constant of
+about 3.5 µs at ss_cold, so 10 µs after the force starts PB is still 0.7 mV high, which moves the
+comparator's start by enough to change the answer at that overdrive (held-supply probe, ss_cold, with
+REARM widths of 10, 15, 20, 30 and 100 µs: only 10 µs read "above"). The force now lasts past REARM by
+a stretch of 12 µs at ss_cold, 7.6 µs at tt and 4.8 µs at ff_hot (rmx in por_settle: a 55 fF MIM charged
+while REARM = 1 and drained by a 1/5-unit NB copy, so the stretch follows the reference's current as PB's
+settling does). Both widths then pick code 5 at ss_cold, and every corner reads k, k + 1, k, 0, k + 1 as
+above, below, above, above, below. The tester's read window after the force is 28 µs or more.
+
+## Corner crossings of the changed circuit
+
+Figures from `make crossings` (`doc/crossings.md`) and from `signoff run signoff/andonreset_passives.toml`,
+extracted core, other leaves schematic.
+
+**The release delay leaves the window at the crossings of passives against transistors.** At ff, 70 C,
+1.98 V with high resistors and capacitors (ff_rchigh) the delay is 206.6 µs on a 1 µs ramp and 207.2
+and 224.4 µs after the 1.0 V and 0.5 V dips; at ss, 0 C, 1.62 V with low ones (ss_rclow) a 0.5 V dip
+recovering over 10 ms releases 1.5 µs after the 1 ms threshold's crossing. The timer's regular-Vt NB
+share MSK, which takes more of the charge at fast and hot corners, evens ss_cold against ff_hot, where
+process, temperature and the passives move together, but at these two crossings the passives move
+against the transistors and the share widens the spread: the timer alone (the 1.0 V dip) gives 207 µs
+at ff_rchigh and 81 µs at ss_rclow, against 160 and 99 µs before it. One recorded attempt: MSK of
+W = 1.5, 2.0 and 2.5 µm (dips at ff_rchigh and ss_rclow, and the CI cases at ss_cold with 1.98 V and
+ff_hot with 1.62 V) gives a ratio of the two crossings' timer delays of 2.07, 2.18 and 2.57, and the slow
+recoveries lose 73 to 79 µs to the comparator's lag on a 10 ms edge. With that lag and the hold's 17 to
+34 µs on fast edges, the 20 to 200 µs window needs a ratio under about 1.9 and the timer at ss_rclow
+above about 98 µs, which no width meets with the CI cases held; W = 2.0 already puts ff_hot's slow
+recovery at 7.1 µs. The rows stand in `signoff/pending` until the comparator's lag is cut.
+
+**tb_rearm ran out of time at ff_rchigh.** The release after the dip came 249 µs after it, past the
+deck's 300 µs window, so a measure failed; the deck now runs 450 µs past the dip.
