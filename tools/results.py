@@ -1,7 +1,7 @@
 """Writes the results tables of README.md and doc/datasheet.md from the reports of one sign-off run.
 
     python3 tools/results.py RUN_NAME build/signoff/andonreset/report.json build/signoff/por_vstack/report.json \
-        build/signoff/andonreset_skew/report.json
+        build/signoff/andonreset_skew/report.json build/signoff/andonreset_passives/report.json
 
 Each table goes between the markers <!-- results:KIND --> and <!-- /results:KIND --> of each file."""
 import json
@@ -9,8 +9,8 @@ import re
 import sys
 import tomllib
 
-# a configuration's rows: its locked limits, where there are any, and its own file
-SKEW = "andonreset_skew"
+# configurations with a table of their own; the others' rows go to the locked and project tables
+OWN_TABLE = {"andonreset_skew": "skew", "andonreset_passives": "passives"}
 FILES = ["README.md", "doc/datasheet.md"]
 ITEM = re.compile(r"^(?P<value>-?[0-9.eE+-]+) ?(?P<unit>[^(]*?) \((?P<limits>[^)]*)\)(?: at (?P<where>[^;]*))?"
                   r"(?:; (?P<count>\d+) values from (?P<low>[^,\s]+) to (?P<high>[^,\s]+))?")
@@ -116,10 +116,12 @@ def main(argv):
     done = 0
     for path in FILES:
         stretch = [item for item in items if item["status"] in ("met", "missed")]
-        binding = [item for item in items if item not in stretch and item["config"] != SKEW]
-        skew = [item for item in items if item not in stretch and item["config"] == SKEW]
-        for kind, chosen, locked in (("locked", binding, True), ("stretch", stretch, True),
-                                     ("project", binding, False), ("skew", skew, False)):
+        binding = [item for item in items if item not in stretch and item["config"] not in OWN_TABLE]
+        tables = [("locked", binding, True), ("stretch", stretch, True), ("project", binding, False)]
+        for config, kind in OWN_TABLE.items():
+            tables.append((kind, [item for item in items if item not in stretch and item["config"] == config],
+                           False))
+        for kind, chosen, locked in tables:
             done += replace(path, kind, note + "\n\n" + table(chosen, locked))
     if not done:
         sys.exit("no results markers in " + " ".join(FILES))

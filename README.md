@@ -5,7 +5,8 @@ battery-powered ECG patch, in SKY130 (sky130A). It holds an active-high reset wh
 a rising threshold that one trim at 27 C places inside 1.35 to 1.60 V from 0 to 70 C, and releases it
 once, 20 to 200 µs after the supply crosses that threshold, for ramps from 1 µs to 10 ms. Release is
 decided by a diode-connected nfet_01v8 stack in series with a 4-bit res_high_po trim string that carries
-a PTAT current, not by the supply's ramp rate. The supply range is 1.62 to 1.98 V.
+a PTAT current, not by the supply's ramp rate; the first decision after any start-up waits until the
+reference has settled. The supply range is 1.62 to 1.98 V.
 
 ## Block diagram
 
@@ -58,15 +59,16 @@ way are in `doc/design-notes.md`, the design review with the status of every fin
 
 ## Results
 
-The full datasheet, with the production trim, the yield estimate, the curves and the application
-notes, is `doc/datasheet.md`. The tables below are the datasheet's, written from the reports of the
-CI run named in them (`.ci/run`: `signoff run` on `signoff/andonreset.toml`, `signoff/por_vstack.toml`
-and `signoff/andonreset_skew.toml`), with ngspice and the sky130A models. `por_vstack` is simulated from its
-extracted layout (Magic, capacitance only); the other six leaves from their schematics, with junction
-areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors
-and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low); the skew configuration adds sf_rchigh (sf,
-resistors and capacitors high) and fs_rclow (fs, low), both at 1.8 V and 27 C. In sky130A's corner
-files sf is a fast nfet with slow pfets, and fs the reverse.
+The full datasheet, with the production trim, the yield estimate, the curves and the application notes,
+is `doc/datasheet.md`. The tables below are the datasheet's, written from the reports of the CI run
+named in them (`.ci/run`: `signoff run` on `signoff/andonreset.toml`, `signoff/por_vstack.toml`,
+`signoff/andonreset_skew.toml` and `signoff/andonreset_passives.toml`), with ngspice and the sky130A
+models. `por_vstack` is simulated from its extracted layout (Magic, capacitance only); the other six
+leaves from their schematics, with junction areas and estimated wire loads. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, low); the
+skew configuration adds sf_rchigh (sf, resistors and capacitors high) and fs_rclow (fs, low), both at
+1.8 V and 27 C, and the passives configuration ss_rclow and ff_rchigh. In sky130A's corner files sf is a
+fast nfet with slow pfets, and fs the reverse.
 
 Rows of the specification:
 
@@ -156,12 +158,20 @@ The project's rows at the skew corners (start-up, power-up, trim reach and the t
 <!-- results:skew -->
 <!-- /results:skew -->
 
-Every row of the specification and every project row of the macro is met. The one row still missed
-is the project's skew target: the untrimmed threshold moves −83 mV at sf_rchigh and +88 mV at fs_rclow
-from tt, against ±60 mV, because the two nfet_01v8 devices of the stack move with the kit's nfet
-corner; it stands in `signoff/pending`, which CI prints, after one recorded attempt, and the trim
-reach holds at all five corners. The stretch window of 1.45 to 1.55 V is missed at 70 C (recorded
-attempt in the design notes). The four planted faults (a doubled TRIM2 segment, the start-up kick on
+The release delay's rows at the crossings of passives against transistors, ss_rclow (ss, 0 C, 1.62 V,
+resistors and capacitors low) and ff_rchigh (ff, 70 C, 1.98 V, high), `signoff/andonreset_passives.toml`:
+
+<!-- results:passives -->
+<!-- /results:passives -->
+
+Every row of the specification and every project row at the macro's corners is met. Still missed,
+and standing in `signoff/pending`, which CI prints: the skew target (the untrimmed threshold moves −83 mV
+at sf_rchigh and +88 mV at fs_rclow from tt, against ±60 mV, because the two nfet_01v8 devices of the
+stack move with the kit's nfet corner; one recorded attempt, and the trim reach holds at all five
+corners), and the release delay at the two crossings of passives against transistors (206.6 to
+224.4 µs at ff_rchigh, 1.5 µs after a slow recovery at ss_rclow), where the timer's spread and the
+comparator's lag on slow edges leave the 20 to 200 µs window (one recorded attempt). The stretch
+window of 1.45 to 1.55 V is missed at 70 C (recorded attempt in the design notes). The four planted faults (a doubled TRIM2 segment, the start-up kick on
 the wrong mirror gate, a string unit left out of the layout, the controller keeping a bit on DET = 0)
 are each caught. The trim controller `por_trim_sar` (`rtl/`) has a self-checking Icarus bench, goes
 through the stock OpenROAD flow (`flow/`), and picks the Python search's code when it drives the macro

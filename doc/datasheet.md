@@ -150,6 +150,12 @@ The project's rows at the skew corners sf_rchigh and fs_rclow (`signoff/andonres
 <!-- results:skew -->
 <!-- /results:skew -->
 
+The release delay's rows at the crossings of passives against transistors, ss_rclow (ss, 0 C, 1.62 V,
+resistors and capacitors low) and ff_rchigh (ff, 70 C, 1.98 V, high), `signoff/andonreset_passives.toml`:
+
+<!-- results:passives -->
+<!-- /results:passives -->
+
 ## Production trim
 
 The tester ramps VDD once to 1.475 V, holds it through its source and clocks `por_trim_sar` at 1 MHz

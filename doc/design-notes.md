@@ -433,9 +433,12 @@ copies in one row (dummy, P1, P1B, P2B, P2, dummy), which took `out` from 9.6 to
 
 **The codes fell 33 to 44 mV with the copy fix.** The trip current dropped by about 10 %, and the
 highest code at sf_rchigh read 1.4719 V without mismatch. The string units are now 80 µm long and the
-base has 11 of them: trimreach with 30 samples gives trim_reach_up 1.5237 V at sf_rchigh and
-trim_reach_down 1.4292 V at ss_cold, the worst ends; the search picks code 6 at tt and ss_cold, 7 at
-ff_hot, 10 at sf_rchigh and 3 at fs_rclow, against 8, 8, 8, 13 and 3 before.
+base has 11 of them: trimreach with 30 samples gave trim_reach_up 1.5237 V at sf_rchigh and
+trim_reach_down 1.4292 V at ss_cold on the core alone with the old reference, and gives 1.4873 V at
+sf_rchigh and 1.4629 V at fs_rclow with the whole changed macro (skew configuration; the samples draw
+differently once devices are added, and 100 samples at sf_rchigh give σ of 28 to 29 mV on the highest
+code with either reference). The search picks code 6 at tt, 5 at ss_cold, 7 at ff_hot, 10 at
+sf_rchigh and 3 at fs_rclow, against 8, 8, 8, 13 and 3 before.
 
 **Not reached: the ±60 mV skew target.** After the copy fix the untrimmed threshold (midpoint of codes 0
 and 15, 1 ms ramp) moves −83 mV at sf_rchigh and +88 mV at fs_rclow from tt. The stack's own ±59 mV is

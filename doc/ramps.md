@@ -1,6 +1,6 @@
 # Power-up on 100 ms ramps
 
-Written by `make ramps` (`python3 -m model.ramps`, model/ramps.py) on 2026-12-24, tree at commit 249e08f; it took 2.2 minutes. Failed runs stay in the table.
+Written by `make ramps` (`python3 -m model.ramps`, model/ramps.py) on 2026-12-24, tree at commit 9a6c967 with uncommitted changes; it took 2.5 minutes. Failed runs stay in the table.
 
 Each ramp goes from 0 V to the corner's supply in 100 ms through the bench supply (1 Ω, 100 nF). The code is
 the one the production search picks at 27 C with VDD held at 1.475 V: on the model, its search on the
@@ -13,14 +13,14 @@ threshold that a 1 ms ramp measures: negative where RST is released before VDD g
 
 | corner | source | code | held threshold (V) | 1 ms threshold (V) | decision after the held crossing (mV) | release voltage (V) | delay after the held crossing (µs) | of which the timer (µs) | release after the 1 ms threshold's crossing (µs) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (27 C, 0 to 1.8 V) | model | 8 | 1.4665 | 1.4779 | 0.68 | 1.4692 | 152.6 | 115.1 | -480 |
-| ss_cold (0 C, 0 to 1.62 V) | model | 8 | 1.4965 | 1.5097 | 0.69 | 1.4998 | 200.1 | 157.6 | -615 |
-| ff_hot (70 C, 0 to 1.98 V) | model | 8 | 1.4304 | 1.4394 | 0.39 | 1.4323 | 98.4 | 78.8 | -357 |
-| tt (27 C, 0 to 1.8 V) | transistors | 8 | 1.4661 | 1.4767 | 0.70 | 1.4688 | 153.0 | 113.9 | -438 |
+| tt (27 C, 0 to 1.8 V) | model | 6 | 1.4540 | 1.4656 | 0.68 | 1.4565 | 139.4 | 101.4 | -506 |
+| ss_cold (0 C, 0 to 1.62 V) | model | 6 | 1.4996 | 1.5129 | 0.69 | 1.5023 | 166.6 | 124.0 | -652 |
+| ff_hot (70 C, 0 to 1.98 V) | model | 7 | 1.4286 | 1.4380 | 0.41 | 1.4309 | 116.9 | 96.1 | -361 |
+| tt (27 C, 0 to 1.8 V) | transistors | 6 | 1.4538 | 1.4641 | 0.72 | 1.4563 | 139.3 | 99.4 | -436 |
 
 The runs:
 
-- model at tt: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/tt/bench signoff/andonreset.toml model --corner tt` (extracted por_vstack, model against the macro within 1.14 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.08 mV); 22 s.
-- model at ss_cold: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/ss_cold/bench signoff/andonreset.toml model --corner ss_cold` (extracted por_vstack, model against the macro within 1.16 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.09 mV); 26 s.
-- model at ff_hot: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/ff_hot/bench signoff/andonreset.toml model --corner ff_hot` (extracted por_vstack, model against the macro within 1.05 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.08 mV); 27 s.
-- transistors at tt: the whole macro on its extracted por_vstack with the header and cells of `signoff sim -j 1 --samples 0 --out build/ramps/tt/bench signoff/andonreset.toml model --corner tt`; production search, then a 100 ms ramp run 1.3 ms past its end at 2 µs steps; RST edges 1, least hold 100.0 %; 37 s.
+- model at tt: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/tt/bench signoff/andonreset.toml model --corner tt` (extracted por_vstack, model against the macro within 1.53 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.05 mV); 19 s.
+- model at ss_cold: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/ss_cold/bench signoff/andonreset.toml model --corner ss_cold` (extracted por_vstack, model against the macro within 1.07 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.07 mV); 27 s.
+- model at ff_hot: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/ff_hot/bench signoff/andonreset.toml model --corner ff_hot` (extracted por_vstack, model against the macro within 1.07 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.07 mV); 26 s.
+- transistors at tt: the whole macro on its extracted por_vstack with the header and cells of `signoff sim -j 1 --samples 0 --out build/ramps/tt/bench signoff/andonreset.toml model --corner tt`; production search, then a 100 ms ramp run 1.3 ms past its end at 2 µs steps; RST edges 1, least hold 100.0 %; 53 s.
