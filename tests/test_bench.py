@@ -37,20 +37,6 @@ def test_vrise_garbled_or_missing_fails(tmp_path):
         codes.vrise(str(tmp_path / "code_1.txt"))
 
 
-def test_reach_prints_both_ends_and_the_middle(tmp_path, monkeypatch, capsys):
-    ramp_file(tmp_path / "code_0.txt", 1.30)
-    ramp_file(tmp_path / "code_15.txt", 1.70)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    codes.main(["reach"])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["vrise_lowest_v"]) == pytest.approx(1.30, abs=1e-3)
-    assert float(printed["vrise_highest_v"]) == pytest.approx(1.70, abs=1e-3)
-    assert float(printed["vrise_mid_v"]) == pytest.approx(1.50, abs=1e-3)
-    (tmp_path / "code_15.txt").unlink()
-    with pytest.raises(SpiceError):
-        codes.main(["reach"])
-
-
 def test_steps_in_code_order():
     steps = codes.steps_mv({0: 1.30, 1: 1.325, 2: 1.34})
     assert steps.tolist() == pytest.approx([25.0, 15.0])
@@ -83,6 +69,7 @@ def test_reach_figures_and_missing_folder(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vrise_lowest_v"]) == pytest.approx(1.31, abs=2e-3)
     assert float(printed["vrise_highest_v"]) == pytest.approx(1.66, abs=2e-3)
+    assert float(printed["vrise_mid_v"]) == pytest.approx(1.485, abs=2e-3)
     os.remove(tmp_path / "code_15.txt")
     with pytest.raises(SpiceError):
         codes.main(["reach"])
