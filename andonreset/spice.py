@@ -8,7 +8,9 @@ import subprocess
 
 import numpy as np
 
-SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+# numdgt=15: wrdata prints time with 9 digits by default, and the points ngspice adds at the end of
+# a run (0.3 ps apart near 0.4 ms) then read as one time
+SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set numdgt=15")
 FAILURES = ("Error", "error:", "aborted", "Timestep too small", "no such command")
 FIGURE = re.compile(r"^([a-z0-9_]+) *= *(\S*)")
 

@@ -6,6 +6,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
+* 15 digits: points that ngspice adds at a breakpoint lie closer than the default 9 digits print
+set numdgt=15
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam code = $code
   reset

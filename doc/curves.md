@@ -7,45 +7,44 @@ blocks with the extracted por_vstack, no mismatch. Do not edit by hand.
 
 | code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 1.2958 | 1.3455 | 1.2314 |
-| 1 | 1.3176 | 1.3657 | 1.2572 |
-| 2 | 1.3403 | 1.3859 | 1.2827 |
-| 3 | 1.3629 | 1.4066 | 1.3086 |
-| 4 | 1.3856 | 1.4264 | 1.3345 |
-| 5 | 1.4083 | 1.4472 | 1.3601 |
-| 6 | 1.4314 | 1.4677 | 1.3859 |
-| 7 | 1.4532 | 1.4878 | 1.4116 |
-| 8 | 1.4770 | 1.5086 | 1.4383 |
-| 9 | 1.4995 | 1.5293 | 1.4641 |
-| 10 | 1.5225 | 1.5501 | 1.4908 |
-| 11 | 1.5453 | 1.5707 | 1.5165 |
-| 12 | 1.5684 | 1.5917 | 1.5430 |
-| 13 | 1.5908 | 1.6121 | 1.5690 |
-| 14 | 1.6146 | 1.6333 | 1.5957 |
-| 15 | 1.6373 | 1.6541 | 1.6215 |
+| 0 | 1.3285 | 1.3863 | 1.2601 |
+| 1 | 1.3513 | 1.4070 | 1.2851 |
+| 2 | 1.3739 | 1.4282 | 1.3104 |
+| 3 | 1.3963 | 1.4490 | 1.3353 |
+| 4 | 1.4192 | 1.4701 | 1.3610 |
+| 5 | 1.4417 | 1.4906 | 1.3868 |
+| 6 | 1.4645 | 1.5124 | 1.4116 |
+| 7 | 1.4870 | 1.5330 | 1.4373 |
+| 8 | 1.5097 | 1.5546 | 1.4629 |
+| 9 | 1.5330 | 1.5754 | 1.4887 |
+| 10 | 1.5558 | 1.5968 | 1.5141 |
+| 11 | 1.5786 | 1.6183 | 1.5395 |
+| 12 | 1.6018 | 1.6393 | 1.5650 |
+| 13 | 1.6247 | 1.6606 | 1.5908 |
+| 14 | 1.6477 | 1.6821 | 1.6167 |
+| 15 | 1.6709 | 1.7035 | 1.6423 |
 
 ## Trimmed threshold against temperature (bench trim, code searched at 27 C)
 
 | corner | code | 0 C | 27 C | 70 C |
 |---|---|---|---|---|
-| tt | 8 | 1.5026 | 1.4767 | 1.4420 |
-| ss_cold | 8 | 1.5086 | 1.4835 | 1.4483 |
-| ff_hot | 8 | 1.4981 | 1.4728 | 1.4383 |
+| tt | 6 | 1.4907 | 1.4641 | 1.4284 |
+| ss_cold | 5 | 1.4909 | 1.4626 | 1.4240 |
+| ff_hot | 7 | 1.4942 | 1.4701 | 1.4374 |
 
 ## Release delay against ramp time (bench powerup, us)
 
 | corner | 1u | 10u | 100u | 1m | 10m |
 |---|---|---|---|---|---|
-| tt | 134.1 | 134.5 | 129.9 | 123.9 | 73.4 |
-| ss_cold | 173.1 | 168.6 | 167.8 | 163.7 | 100.9 |
-| ff_hot | 99.7 | 95.4 | 97.3 | 83.1 | 48.2 |
+| tt | 124.3 | 127.1 | 117.6 | 108.7 | 59.9 |
+| ss_cold | 140.3 | 146.2 | 134.0 | 128.2 | 64.9 |
+| ff_hot | 130.3 | 128.9 | 120.8 | 103.4 | 61.4 |
 
 ## Rows missed in these runs
 
-- `signoff sim signoff/andonreset.toml trim --corner tt --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.44203 V (at least 1.45, at most 1.55) at tt temp=70.0; 3 values from 1.442 to 1.5026, 1 outside
-- `signoff sim signoff/andonreset.toml trim --corner ss_cold --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.44826 V (at least 1.45, at most 1.55) at ss_cold temp=70.0; 3 values from 1.4483 to 1.5086, 1 outside
-- `signoff sim signoff/andonreset.toml trim --corner ff_hot --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.43834 V (at least 1.45, at most 1.55) at ff_hot temp=70.0; 3 values from 1.4383 to 1.4981, 1 outside
-- `signoff sim signoff/andonreset.toml powerup --corner ff_hot --samples 0 --at tramp=1u,10u,100u,1m,10m`: row det_early, missed on the schematic: 1 (at most 0) at ff_hot tramp=100u; 5 values from 0 to 1, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner tt --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.42839 V (at least 1.45, at most 1.55) at tt temp=70.0; 3 values from 1.4284 to 1.4907, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner ss_cold --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.42396 V (at least 1.45, at most 1.55) at ss_cold temp=70.0; 3 values from 1.424 to 1.4909, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner ff_hot --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.43739 V (at least 1.45, at most 1.55) at ff_hot temp=70.0; 3 values from 1.4374 to 1.4942, 1 outside
 
 ## Runs
 
