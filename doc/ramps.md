@@ -1,6 +1,6 @@
 # Power-up on 100 ms ramps
 
-Written by `make ramps` (`python3 -m model.ramps`, model/ramps.py) on 2026-12-24, tree at commit 9a6c967 with uncommitted changes; it took 2.5 minutes. Failed runs stay in the table.
+Written by `make ramps` (`python3 -m model.ramps`, model/ramps.py) on 2026-12-24, tree at commit d755fcb; it took 2.8 minutes. Failed runs stay in the table.
 
 Each ramp goes from 0 V to the corner's supply in 100 ms through the bench supply (1 Ω, 100 nF). The code is
 the one the production search picks at 27 C with VDD held at 1.475 V: on the model, its search on the
@@ -20,7 +20,7 @@ threshold that a 1 ms ramp measures: negative where RST is released before VDD g
 
 The runs:
 
-- model at tt: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/tt/bench signoff/andonreset.toml model --corner tt` (extracted por_vstack, model against the macro within 1.53 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.05 mV); 19 s.
-- model at ss_cold: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/ss_cold/bench signoff/andonreset.toml model --corner ss_cold` (extracted por_vstack, model against the macro within 1.07 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.07 mV); 27 s.
+- model at tt: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/tt/bench signoff/andonreset.toml model --corner tt` (extracted por_vstack, model against the macro within 1.53 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.05 mV); 23 s.
+- model at ss_cold: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/ss_cold/bench signoff/andonreset.toml model --corner ss_cold` (extracted por_vstack, model against the macro within 1.07 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.07 mV); 35 s.
 - model at ff_hot: parameters from `signoff sim -j 1 --samples 0 --out build/ramps/ff_hot/bench signoff/andonreset.toml model --corner ff_hot` (extracted por_vstack, model against the macro within 1.07 mV on 1 ms ramps), the code searched on block simulations at 27 C, the ramp term fitted on ramps at a third of, at and three times the 100 ms slope (within 0.07 mV); 26 s.
-- transistors at tt: the whole macro on its extracted por_vstack with the header and cells of `signoff sim -j 1 --samples 0 --out build/ramps/tt/bench signoff/andonreset.toml model --corner tt`; production search, then a 100 ms ramp run 1.3 ms past its end at 2 µs steps; RST edges 1, least hold 100.0 %; 53 s.
+- transistors at tt: the whole macro on its extracted por_vstack with the header and cells of `signoff sim -j 1 --samples 0 --out build/ramps/tt/bench signoff/andonreset.toml model --corner tt`; production search, then a 100 ms ramp run 1.3 ms past its end at 2 µs steps; RST edges 1, least hold 100.0 %; 63 s.
