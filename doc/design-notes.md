@@ -178,6 +178,12 @@ current keeps the sign check.
 nodes and the three new string nodes were drawn without the 2 fF estimate that every internal net
 carries. They were added; the whole sign-off run moved by under 4 µs in delay and 1 mV in threshold.
 
+**Two time points read as one stopped the ff_hot yield run.** wrdata prints 9 digits by default; at the
+end of a 0.42 ms lag deck ngspice adds points 0.3 ps apart, which printed as the same time, and the
+reader refuses a time that does not increase (`make yield`, ff_hot sample 0, code 12). Every deck the
+project runs itself, and the trimstep and trimreach benches, now set `numdgt=15`; the same deck then
+reads 4189 increasing points.
+
 ## Corner crossings
 
 Figures from the first `make crossings` run (circuits at commit d9286d7, schematic netlists), recorded in
