@@ -1,6 +1,6 @@
 # Trim yield from the model
 
-Written by `make yield` (`python3 -m model.trimyield`, model/trimyield.py) on 2026-12-24, tree at commit 252e181; it took 31.1 minutes.
+Written by `make yield` (`python3 -m model.trimyield`, model/trimyield.py) on 2026-12-24, tree at commit 4c916dd; it took 29.1 minutes.
 
 Each corner's model parameters (model/threshold.py) come from the block simulations of the model bench at 0, 27 and 70 C, on the extracted por_vstack, with the header and cells that `signoff sim` wrote for the bench at that corner. The spreads come from a mismatch run of the same blocks: 30 samples, each the corner's header with the kit's mismatch switch on (MC_MM_SWITCH = 1) and `.option seed` = 1 to 30, as signoff writes a sample's header. Every block deck instantiates por_bmref and por_vstack first, so one seed is one die in all of them and at all three temperatures. 1000 dies a corner are drawn (numpy, seed 20240601 plus the corner's index) from a normal distribution about the nominal parameters with the samples' covariance, all temperatures in one vector. Each die is trimmed by the production search on the model (VDD held at 1.475 V, 27 C: a bit is kept when the held threshold is at or below it), then its rising and falling thresholds on 1 ms ramps (0 to 1.98 V) are taken at 0, 27 and 70 C, with the nominal ramp term at each temperature. A die counts inside a window only if its threshold is inside at all three temperatures.
 
@@ -12,7 +12,9 @@ Each corner's model parameters (model/threshold.py) come from the block simulati
 | ss_cold, drawn | 1000 | 100.0 % | 10.6 % | 100.0 % | 3 to 10 | 1.4913 to 1.5176 | 1.4630 to 1.4886 | 1.4191 to 1.4616 | 98.8 to 134.1 |
 | ss_cold, the 30 samples | 30 | 100.0 % | 13.3 % | 100.0 % | 4 to 9 | 1.4942 to 1.5143 | 1.4673 to 1.4877 | 1.4259 to 1.4538 | 100.5 to 131.0 |
 | ss_cold, the 30 samples, V_GS as an offset | 30 | 100.0 % | 10.0 % | 100.0 % | 4 to 9 | 1.4941 to 1.5142 | 1.4670 to 1.4879 | 1.4257 to 1.4538 | 100.6 to 131.0 |
-| ff_hot | failed: sample 0: SpiceError: /work/main/build/yield/ff_hot/sample_0/lag_header_27C_code12_1980/path.txt: time is not increasing | | | | | | | | |
+| ff_hot, drawn | 1000 | 100.0 % | 17.0 % | 100.0 % | 4 to 11 | 1.4857 to 1.5118 | 1.4606 to 1.4859 | 1.4211 to 1.4634 | 98.0 to 130.7 |
+| ff_hot, the 30 samples | 30 | 100.0 % | 13.3 % | 100.0 % | 5 to 10 | 1.4889 to 1.5086 | 1.4616 to 1.4842 | 1.4231 to 1.4558 | 99.6 to 127.5 |
+| ff_hot, the 30 samples, V_GS as an offset | 30 | 100.0 % | 13.3 % | 100.0 % | 5 to 10 | 1.4889 to 1.5081 | 1.4616 to 1.4842 | 1.4233 to 1.4557 | 99.8 to 127.5 |
 
 Nominal die (no mismatch) and the spread of the drawn dies, mean ± σ:
 
@@ -20,15 +22,15 @@ Nominal die (no mismatch) and the spread of the drawn dies, mean ± σ:
 |---|---|---|---|---|
 | tt | 6 | 1.4916 / 1.4656 / 1.4297 | 1.5008 ± 6.2 mV / 1.4756 ± 6.6 mV / 1.4410 ± 8.2 mV | 1.4760 ± 6.6 mV |
 | ss_cold | 6 | 1.5129 / 1.4866 / 1.4502 | 1.5039 ± 6.2 mV / 1.4769 ± 6.6 mV / 1.4395 ± 8.1 mV | 1.4775 ± 6.3 mV |
+| ff_hot | 7 | 1.4953 / 1.4711 / 1.4380 | 1.4975 ± 6.4 mV / 1.4736 ± 6.8 mV / 1.4411 ± 8.2 mV | 1.4748 ± 6.8 mV |
 
-Each sample's V_GS curve is carried into the draw as the nominal curve moved by one offset, and its I_t at the nominal reference supply; the offset leaves each sample's curve within 1.86 mV (tt), 1.82 mV (ss_cold) over 0.7 to 1.4 times I_t and 0.1 to 1.3 V of source. The rows 'V_GS as an offset' are the samples themselves in that form, beside their own fits.
+Each sample's V_GS curve is carried into the draw as the nominal curve moved by one offset, and its I_t at the nominal reference supply; the offset leaves each sample's curve within 1.86 mV (tt), 1.82 mV (ss_cold), 1.90 mV (ff_hot) over 0.7 to 1.4 times I_t and 0.1 to 1.3 V of source. The rows 'V_GS as an offset' are the samples themselves in that form, beside their own fits.
 
 The runs:
 
 - tt: `signoff sim -j 1 --samples 0 --out build/yield/tt/bench signoff/andonreset.toml model --corner tt` (model against the macro: vrise_err_mv = 1.53), then our block decks on its header and cells
 - ss_cold: `signoff sim -j 1 --samples 0 --out build/yield/ss_cold/bench signoff/andonreset.toml model --corner ss_cold` (model against the macro: vrise_err_mv = 1.07), then our block decks on its header and cells
 - ff_hot: `signoff sim -j 1 --samples 0 --out build/yield/ff_hot/bench signoff/andonreset.toml model --corner ff_hot` (model against the macro: vrise_err_mv = 1.07), then our block decks on its header and cells
-- ff_hot: failed: sample 0: SpiceError: /work/main/build/yield/ff_hot/sample_0/lag_header_27C_code12_1980/path.txt: time is not increasing
 
 ## The model beside the transistors' own mismatch samples
 
