@@ -27,7 +27,7 @@ reference has settled. The supply range is 1.62 to 1.98 V.
 
 | block | contents |
 |---|---|
-| por_bmref | subthreshold beta multiplier of lvt devices (K = 8, 20 res_high_po units); a start-up kick that senses the loop on the NB side against a mirrored leakage, whatever REFOK reads; REFOK judged against a resistor current from VDD, low while the loop is off |
+| por_bmref | subthreshold beta multiplier of lvt devices (K = 8, 24 res_high_po units); a skew current, a pfet_01v8 V_GS less two nfet V_GS across 40 units, a quarter of it added to the trip current, so the untrimmed threshold follows the n/p skew less; a start-up kick that senses the loop on the NB side against a mirrored leakage, whatever REFOK reads; REFOK judged against a resistor current from VDD, low while the loop is off |
 | por_settle | the settle hold: a 100 fF MIM charged by a 1/8-unit PB copy once REFOK = 1 and VDD is up, read by a Schmitt trigger; drained while REFOK = 0, by `lo` after a release and by a re-arm pfet into a falling VDD; FRC = hold or REARM, with REARM stretched by 5 to 12 µs, drives the REARM force of the detector |
 | por_vstack | the drawn core: two nfet_01v8 diodes (two W = 8 fingers each), a 30-unit res_high_po string (80 µm units) below them with five nfet segment switches, the stack copy with its cascode against two PB copies, the first restore stage, and MR, which turns the copy off under FRC |
 | por_vdet | bit and hysteresis inverters for the switches, second restore stage, FRC and REFOK gating of `ab` |

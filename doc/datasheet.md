@@ -29,7 +29,10 @@ places the threshold inside 1.35 to 1.60 V from 0 to 70 C.
 ```
 
 The reference (`por_bmref`) sets a PTAT current of about 100 nA and reports REFOK once it runs; its
-start-up kick acts whenever the loop current is low. The settle hold (`por_settle`) keeps the
+start-up kick acts whenever the loop current is low. A skew current, the V_GS of a regular pfet less
+those of two nfets across a resistor, adds about 12 % to the trip current at tt, 19 % where nfets are
+fast and pfets slow (sf) and 6 % at fs (block deck tb_bmref_skew, schematic), which cancels most of the
+stack's move with the n/p skew. The settle hold (`por_settle`) keeps the
 detector in its "below" state from power-up until a settle time after REFOK (about 20 µs at ff_hot on
 a 10 µs ramp and 44 µs at ss_cold with 1.98 V after a restart, block runs on the schematic recorded in
 the design notes), and again after any dip that stops the reference, so no decision taken while the reference

@@ -446,12 +446,40 @@ differently once devices are added, and 100 samples at sf_rchigh give σ of 28 t
 code with either reference). The search picks code 6 at tt, 5 at ss_cold, 7 at ff_hot, 10 at
 sf_rchigh and 3 at fs_rclow, against 8, 8, 8, 13 and 3 before.
 
-**Not reached: the ±60 mV skew target.** After the copy fix the untrimmed threshold (midpoint of codes 0
+**Not reached at first: the ±60 mV skew target.** After the copy fix the untrimmed threshold (midpoint of codes 0
 and 15, 1 ms ramp) moves −83 mV at sf_rchigh and +88 mV at fs_rclow from tt. The stack's own ±59 mV is
 the kit's nfet corner, and the resistor corner adds −14 / +18 mV through the stack's V_GS, so even a
 perfect reference leaves about −73 / +77 mV. Cutting it further needs a current that cancels part of
 the stack's V_GS, of some 200 nA with about 40 more string units (estimate, not simulated). The trim
 reach holds at all five corners, which is what the target protects.
+
+**The skew target met with a skew current in the reference.** A current
+I_x = (|V_GS,p| − V_GS,n − V_GS,n,lvt)/R_x, from a pfet_01v8 diode (W/L = 1/4, fed by a PB copy), an
+nfet_01v8 follower and an nfet_01v8_lvt diode across 40 res_high_po units, is mirrored by 1/4 into the
+reference's PB diode, so the trip current rises where nfets are fast and pfets slow. The voltage across
+R_x is the small difference of three V_GS that all move the same way with the skew: 78 mV at tt, 133 mV
+at sf_rchigh, 37 mV at fs_rclow, and I_x is 12.1 %, 19.1 % and 6.1 % of the diode's current there; the
+two nfet terms' 0 K intercepts add up to about the pfet's, so the share stays at 12.0 to 12.25 % from 0
+to 70 C at tt and I_x follows the PTAT current (`tb_bmref_skew.sp`, schematic). The reference string
+went from 20 to 24 units to keep tt in place. The untrimmed threshold (trimreach, extracted core, no
+mismatch) moves −8 mV at sf_rchigh and +32 mV at fs_rclow from tt (1.4939 V), against −83 and +88 mV;
+ss_cold and ff_hot come in to +20 and −18 mV. It costs about 40 nA of iq at tt and 97 nA at ff_hot,
+44 resistor units, and 1.8 mV of trim-step margin at ff_hot (27.65 mV); the trimmed drift at tt goes
+from −0.89 to −0.80 mV/K, and REFOK now rises at 73 to 83 % of the settled current instead of 86 to
+89 %, since the skew branch only runs once VDD passes about 1.1 V.
+
+**A difference current drawn straight from PB took half of the reference's current and flattened it in
+temperature.** A regular pfet diode less a regular nfet follower across 100 units, drawn from the PB
+diode, was 46 % of its current and moved the current's ratio to tt from 0.854 to 0.937 at sf_rchigh,
+but the diode current then fell 2 % from 0 to 70 C instead of rising 13 %, about 0.7 mV/K more drift,
+because |V_GS,p| − V_GS,n of one regular pfet and one regular nfet extrapolates to about 0.77 V at 0 K,
+mostly CTAT. The lvt nfet diode added as a second term cancels the intercepts, and as the input of the
+1/4 mirror it lets R_x be 40 units instead of about 230 (block decks on a netlist copy, not kept).
+
+**An lvt pfet diode cut the difference off at fs.** pfet_01v8_lvt's |V_GS| (W = 1, L = 4, 20 nA) moved
++143 / −139 mV at sf_rchigh / fs_rclow against about ±35 mV for pfet_01v8; less the nfet follower it
+left 45 mV at tt, 17 nA of I_x at sf and 0.3 nA at fs, a one-sided correction. pfet_01v8_hvt gave about
+the same ratio of skew to drift as pfet_01v8.
 
 ## Start-up qualification (por_bmref, por_settle)
 
