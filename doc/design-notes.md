@@ -481,6 +481,22 @@ mostly CTAT. The lvt nfet diode added as a second term cancels the intercepts, a
 left 45 mV at tt, 17 nA of I_x at sf and 0.3 nA at fs, a one-sided correction. pfet_01v8_hvt gave about
 the same ratio of skew to drift as pfet_01v8.
 
+**A CTAT share, the other route tried, also meets the skew target and flattens the drift, but was not
+taken.** A current V_GS,n/R_c (an nfet_01v8 at the stack's density held across a res_high_po string by
+a follower) subtracted from the PB diode and given back to M1, with the loop resistor cut from 20 to 11
+units and R_c of 93 units, makes the threshold about (2 − k)·V_GS,n plus a PTAT term. On the branch
+`skewb` (not merged; trimreach and trim with the extracted core, no mismatch) the untrimmed threshold
+moved −48.6 / +54.5 mV at sf_rchigh / fs_rclow and the trimmed threshold at tt drifted +0.64 mV/K
+(1.4538 / 1.4680 / 1.4987 V at 0 / 27 / 70 C) against −0.89 mV/K. Failures met on the way: without a
+cascode on M2, its drain-induced barrier lowering, multiplied by I_PTAT/I_net of about 2.3, left the
+reference 13 % low at 1.2 V and ref_startup read 72.6 µs at tt on a 1 ms ramp (a cascode MCAS brought
+the held-supply slope from 12.6 to 4.3 %/V and late_us to 0); a subtraction of about 1.1 times turned
+the drift to +1.42 mV/K and nearly doubled σ of the highest code at sf_rchigh (48.6 against 28 to 29
+mV), since the loop's offset is multiplied by the same ratio. It costs 0.13 µA of iq at tt (0.65 µA),
+about 84 resistor units, and REFOK rising at up to 122 % of the settled current; its mismatch, dips,
+passives corners and other benches were not run. The skew current above was taken for the skew
+target; this route is the recorded candidate for the trimmed window.
+
 ## Start-up qualification (por_bmref, por_settle)
 
 Block figures from `tb_bmref` on the schematic (`tools/block.sh`) at the seven corners tt, ss_cold,
