@@ -7,44 +7,44 @@ blocks with the extracted por_vstack, no mismatch. Do not edit by hand.
 
 | code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 1.3285 | 1.3863 | 1.2601 |
-| 1 | 1.3513 | 1.4070 | 1.2851 |
-| 2 | 1.3739 | 1.4282 | 1.3104 |
-| 3 | 1.3963 | 1.4490 | 1.3353 |
-| 4 | 1.4192 | 1.4701 | 1.3610 |
-| 5 | 1.4417 | 1.4906 | 1.3868 |
-| 6 | 1.4645 | 1.5124 | 1.4116 |
-| 7 | 1.4870 | 1.5330 | 1.4373 |
-| 8 | 1.5097 | 1.5546 | 1.4629 |
-| 9 | 1.5330 | 1.5754 | 1.4887 |
-| 10 | 1.5558 | 1.5968 | 1.5141 |
-| 11 | 1.5786 | 1.6183 | 1.5395 |
-| 12 | 1.6018 | 1.6393 | 1.5650 |
-| 13 | 1.6247 | 1.6606 | 1.5908 |
-| 14 | 1.6477 | 1.6821 | 1.6167 |
-| 15 | 1.6709 | 1.7035 | 1.6423 |
+| 0 | 1.3224 | 1.3627 | 1.2742 |
+| 1 | 1.3448 | 1.3827 | 1.3003 |
+| 2 | 1.3672 | 1.4025 | 1.3264 |
+| 3 | 1.3897 | 1.4221 | 1.3529 |
+| 4 | 1.4129 | 1.4426 | 1.3800 |
+| 5 | 1.4350 | 1.4621 | 1.4062 |
+| 6 | 1.4579 | 1.4817 | 1.4330 |
+| 7 | 1.4806 | 1.5020 | 1.4600 |
+| 8 | 1.5035 | 1.5223 | 1.4869 |
+| 9 | 1.5267 | 1.5426 | 1.5139 |
+| 10 | 1.5501 | 1.5631 | 1.5408 |
+| 11 | 1.5729 | 1.5827 | 1.5677 |
+| 12 | 1.5962 | 1.6036 | 1.5948 |
+| 13 | 1.6193 | 1.6243 | 1.6224 |
+| 14 | 1.6425 | 1.6446 | 1.6497 |
+| 15 | 1.6655 | 1.6650 | 1.6770 |
 
 ## Trimmed threshold against temperature (bench trim, code searched at 27 C)
 
 | corner | code | 0 C | 27 C | 70 C |
 |---|---|---|---|---|
-| tt | 6 | 1.4907 | 1.4641 | 1.4284 |
-| ss_cold | 5 | 1.4909 | 1.4626 | 1.4240 |
-| ff_hot | 7 | 1.4942 | 1.4701 | 1.4374 |
+| tt | 7 | 1.5043 | 1.4807 | 1.4482 |
+| ss_cold | 7 | 1.5017 | 1.4778 | 1.4442 |
+| ff_hot | 6 | 1.4926 | 1.4670 | 1.4329 |
 
 ## Release delay against ramp time (bench powerup, us)
 
 | corner | 1u | 10u | 100u | 1m | 10m |
 |---|---|---|---|---|---|
-| tt | 124.3 | 127.1 | 117.6 | 108.7 | 59.9 |
-| ss_cold | 140.3 | 146.2 | 134.0 | 128.2 | 64.9 |
-| ff_hot | 130.3 | 128.9 | 120.8 | 103.4 | 61.4 |
+| tt | 124.8 | 126.7 | 117.6 | 110.5 | 59.6 |
+| ss_cold | 147.7 | 153.1 | 141.2 | 135.5 | 72.0 |
+| ff_hot | 125.3 | 123.8 | 116.4 | 99.6 | 63.3 |
 
 ## Rows missed in these runs
 
-- `signoff sim signoff/andonreset.toml trim --corner tt --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.42839 V (at least 1.45, at most 1.55) at tt temp=70.0; 3 values from 1.4284 to 1.4907, 1 outside
-- `signoff sim signoff/andonreset.toml trim --corner ss_cold --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.42396 V (at least 1.45, at most 1.55) at ss_cold temp=70.0; 3 values from 1.424 to 1.4909, 1 outside
-- `signoff sim signoff/andonreset.toml trim --corner ff_hot --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.43739 V (at least 1.45, at most 1.55) at ff_hot temp=70.0; 3 values from 1.4374 to 1.4942, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner tt --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.44824 V (at least 1.45, at most 1.55) at tt temp=70.0; 3 values from 1.4482 to 1.5043, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner ss_cold --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.44422 V (at least 1.45, at most 1.55) at ss_cold temp=70.0; 3 values from 1.4442 to 1.5017, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner ff_hot --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.43293 V (at least 1.45, at most 1.55) at ff_hot temp=70.0; 3 values from 1.4329 to 1.4926, 1 outside
 
 ## Runs
 
