@@ -194,7 +194,7 @@ the same code as the project's search at tt, ss_cold and ff_hot (row sar_code ab
 
 From the threshold model, 1000 dies a corner drawn from a 30-sample fixed-seed mismatch run, each
 trimmed at 1.475 V and 27 C, then judged at 0, 27 and 70 C (`make yield`, `doc/yield.md`): 100 % inside
-1.35 to 1.60 V at tt, ss_cold and ff_hot, and 15.3 %, 10.6 % and 17.0 % inside 1.45 to 1.55 V. On 100 ms
+1.35 to 1.60 V at tt, ss_cold and ff_hot, and 21.1 %, 29.2 % and 7.7 % inside 1.45 to 1.55 V. On 100 ms
 ramps (`make ramps`, `doc/ramps.md`) the release comes 138.2 µs after the held threshold's crossing at tt
 on the model and 138.1 µs on the transistors (extracted core, other leaves schematic).
 
