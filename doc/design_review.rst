@@ -165,43 +165,43 @@ a status names another run, its figures come from the CI run of the landed tree,
      - high
      - por_settle holds the comparator in "below" through the REARM force (MR, and the ``ab`` force) from power-up until a 100 fF capacitor, charged by a 1/8-unit PB copy once REFOK = 1 and VDD is up, crosses a Schmitt trigger; it is drained while REFOK = 0, by ``lo`` = 1 after a release, and by a re-arm pfet into a falling VDD down to 0 V. The force is stretched past REARM by 5 to 12 µs so that PB has settled when it lifts.
      - stall (rows stall_hold, stall_det, stall_dip_hold, stall_dip_det); det_early_ramps (10, 100 and 300 µs ramps); det_early_mc (20 samples, ff_hot); all at every corner
-     - Closed: RST at least 99.44 % of VDD and no DET edge in every stall run, 99.41 % after the dip; det_early 0 on every ramp and sample (``signoff run signoff/andonreset.toml``, extracted core, schematic leaves). Open at the edges: after a 0 V or 0.25 V dip the hold lasts 11.5 to 13.8 µs with the reference 4 to 8 % high, and a dip that stays between 0.55 to 0.9 V and V_fall gets no hold (``doc/design-notes.md``).
+     - Closed: RST at least 99.45 % of VDD and no DET edge in every stall run, 99.4 % after the dip; det_early 0 on every ramp and sample (CI run of commit c90efe0, ``signoff run signoff/andonreset.toml``, extracted core, schematic leaves). Open at the edges: after a 0 V or 0.25 V dip the hold lasts 11.5 to 13.8 µs with the reference 4 to 8 % high, and a dip that stays between 0.55 to 0.9 V and V_fall gets no hold (``doc/design-notes.md``).
    * - R4-2
      - At fs REFOK follows VDD from 0 V, which switches the kick off: 3 of 10 samples at fs start on leakage and release RST 420 to 470 µs after a 1 ms ramp, and at fs with low resistors 10 of 30 samples have no crossing up to 1.98 V.
      - high
      - Cause: at fs an off pfet out-conducts an on nfet below about 0.4 V, so REFOK's inverters sat at VDD, and the kick's sense node was released only by the REFOK-gated judge. REFOK's output stage is a long regular-Vt pull-up and a wide lvt pull-down, its re-arm pfets L = 8; the kick senses M1 on the NB side against a mirrored off-pfet leakage, whatever REFOK reads.
      - skew configuration: ref_startup and the power-up rows at sf_rchigh and fs_rclow, with 10 samples at fs_rclow; tb_bmref at seven corners from 1 µs to 10 ms
-     - Closed: REFOK low until the loop runs at every corner, ramp and sample run; start-up at most 10.6 µs, releases 71.8 to 96.9 µs after a 1 ms ramp in every fs sample (``signoff run signoff/andonreset_skew.toml``). Before: 4 of 10 fs_rclow samples released 394 to 438 µs after the ramp, start-up 1200 µs.
+     - Closed: REFOK low until the loop runs at every corner, ramp and sample run; start-up at most 11.04 µs, releases 74.8 to 106.0 µs after a 1 ms ramp in every fs sample (CI run of commit c90efe0, ``signoff run signoff/andonreset_skew.toml``). Before: 4 of 10 fs_rclow samples released 394 to 438 µs after the ramp, start-up 1200 µs.
    * - R4-3
      - The untrimmed threshold moves 190 mV between the skew corners, and trim_reach_up reads 1.4678 V at sf with high resistors (30 samples).
      - high
-     - A budget at code 8 put −59/+59 mV in the stack's V_GS (the kit's nfet corner), −14/+10 mV in the PB copies' ratio, −14/+14 mV in the reference and −15/+21 mV in the resistor corner through the stack. The PB copies are drawn as the reference's diode (one W = 4 finger a half), which takes their term under 1 mV, and the codes are re-centred (80 µm units, 11 base units).
+     - A budget at code 8 put −59/+59 mV in the stack's V_GS (the kit's nfet corner), −14/+10 mV in the PB copies' ratio, −14/+14 mV in the reference and −15/+21 mV in the resistor corner through the stack. The PB copies are drawn as the reference's diode (one W = 4 finger a half), which takes their term under 1 mV, and the codes are re-centred (80 µm units, 11 base units). A skew current in por_bmref, (|V_GS,p| − V_GS,n − V_GS,n,lvt)/R_x with a quarter of it mirrored into the PB diode, raises the trip current by 19 % at sf_rchigh and 6 % at fs_rclow against 12 % at tt.
      - skew configuration: trim_reach_down, trim_reach_up (30 samples), vrise_untrimmed, vrise_trimmed at 0, 27 and 70 C
-     - Partly closed: reach holds at all five corners (worst up 1.4873 V at sf_rchigh, worst down 1.4423 V at ss_cold). Open: the untrimmed threshold still moves −83 and +88 mV from tt against the ±60 mV target, pending in ``signoff/pending`` after one attempt.
+     - Closed: the untrimmed threshold reads 1.4856 V at sf_rchigh and 1.526 V at fs_rclow (−8 and +32 mV from tt; −83 and +88 mV after the first step); reach holds at all five corners (worst up 1.5850 V at ss_cold, worst down 1.4146 V at ss_cold), CI run of commit c90efe0.
    * - R4-4
      - The timer capacitor, one cap_mim_m3_1 of 31.5 × 31.5 µm, is larger than the kit's generator draws (30 µm), so a layout would come out 9 % short.
      - medium
      - C1 is four equal 10.5 × 10.5 µm units (about 0.9 pF) and the charge was retuned around the settle hold; the settle and stretch capacitors are single units of 7 and 5 µm.
      - every delay row
-     - Closed: release 29.2 to 181.1 µs over every power-up, dip, crossing, slow recovery and mismatch row (``signoff run signoff/andonreset.toml``).
+     - Closed: release 34.9 to 189.1 µs over every power-up, dip, crossing, slow recovery and mismatch row (CI run of commit c90efe0, ``signoff run signoff/andonreset.toml``).
    * - R4-5
      - The longest delay, ss_cold at 1.98 V on a 1 µs ramp, has no row and reaches 198.8 µs in 20 samples.
      - medium
      - To come with the centred delay.
      - (to come) powerup at ss_cold, 1.98 V, 1 µs, nominal and 20 samples
-     - Open. With the settle hold and the retuned timer the case gives 168.4 µs nominal and 155.9 to 180.7 µs over 20 samples (``signoff sim``, extracted core); no row holds it yet.
+     - Open. With the settle hold and the retuned timer, before the skew current, the case gave 168.4 µs nominal and 155.9 to 180.7 µs over 20 samples (``signoff sim``, extracted core); no row holds it yet.
    * - R4-6
      - The slow-edge lag is still open: a 0.5 V dip recovering over 10 ms to 1.62 V at ff_hot released 18.6 µs after the crossing.
      - medium
      - To come with the low-lag front-end.
      - dip_delay_0v5_slow_lowv; a row that prints V_rise,1ms − V_rise,10ms (to come)
-     - Open. The retuned timer brings the row to 29.2 µs, met, but the comparator's lag is as before.
+     - Open. The retuned timer brings the row to 34.9 µs, met, but the comparator's lag is as before: dip_delay_0v5_slow at ss_rclow (passives configuration) reads 4.1 µs and is pending.
    * - R4-7
      - The planted faults took 732 s of a 24-minute CI run; fault_startup_node re-ran nine start-up combinations with 10 ms ramps.
      - medium
      - fault_startup_node fails row ref_startup_fast (1 µs ramp, ss_cold) alone.
      - ``.ci/run`` on a clean clone
-     - Closed: the three faults take 83 s; the CI time is in the closing record of the landing.
+     - Closed: the three faults take 104 s, and ``.ci/run`` on a clean clone took 25 min 35 s on 8 cores (``nproc`` = 8) with all four configurations (CI run of commit c90efe0).
    * - R4-8
      - por_vstack cannot serve the 3.3 V domain: its PB copies and restore stage share the stack's supply.
      - medium
