@@ -13,7 +13,7 @@ name=$(basename "$deck" .sp)
 run=$root/build/runs/${RUN:-$name-$corner${temp:+-$temp}}
 rm -rf "$run"
 mkdir -p "$run"
-printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > "$run/.spiceinit"
+printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=15\n' > "$run/.spiceinit"
 {
     head -n 1 "$deck"
     "$root/tools/header.sh" "$corner" $temp
