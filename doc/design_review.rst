@@ -208,3 +208,27 @@ a status names another run, its figures come from the CI run of the landed tree,
      - A separate core for the second channel, as the plan's second-domain section gives.
      - the second domain's device-voltage row (to come)
      - Open: to come with the second domain.
+   * - R4-9
+     - Three nfet_g5v0d10v5 diodes cannot hold the 3.3 V channel's 2.70 to 2.90 V: at 100 nA, tt, they alone take 2.86 V.
+     - high
+     - The plan's first cut takes two diodes, which leaves 0.59 to 0.86 V for the string.
+     - the second domain's threshold and reach rows (to come)
+     - Open: to come with the second domain.
+   * - R4-10
+     - The 3.3 V channel's copy source sits at 1.06 V (ss, 0 C, VDD 1.62 V), above what an nfet_01v8 cascode gated at VDD passes, so the channel could read "below" inside its own supply range.
+     - high
+     - As the plan's second-domain section gives for the copy's drain.
+     - the second domain's corner rows (to come)
+     - Open: to come with the second domain.
+   * - R4-11
+     - A current judge cannot give REFOK the precision of a few per cent that a supply held 15 mV under V_rise needs; the judge pair's mismatch is 5 to 10 % of the current.
+     - high
+     - REFOK stays a coarse judge; por_settle holds the comparator in "below" until a settle time after REFOK, re-armed in dips (R4-1).
+     - stall rows (stall_hold, stall_det, stall_dip_hold, stall_dip_det); ref_startup_mc and the power-up rows on 10 samples at fs_rclow; det_early_mc on 20 samples at ff_hot
+     - Closed: every stall row met at every corner, RST at least 99.4 % of VDD; start-up at most 11.04 µs and one release in every fs_rclow sample; det_early 0 in every sample (CI run of commit c90efe0).
+   * - R4-12
+     - Two of the 3.3 V channel's planned rows could not fail for the fault they guard: a release-order row that measures two drivers' skew, and a back-power row that reads a negative pin current as a pass.
+     - medium
+     - Containment rows and a bound on the pin current's magnitude, as the plan gives, with measurement tests that hold a stuck channel and a negative current.
+     - the channel's sequencing and back-power rows and their tests (to come)
+     - Open: to come with the second domain.
