@@ -203,7 +203,10 @@ Every row of the specification and every project row at the macro's corners and 
 met. Still missed, and standing in `signoff/pending`, which CI prints: the release delay after a 0.5 V
 dip at the two crossings of passives against transistors (213.0 µs at ff_rchigh after a fast recovery,
 4.1 µs at ss_rclow after a 10 ms one), where the timer's spread and the comparator's lag on slow edges
-leave the 20 to 200 µs window (one recorded attempt). The stretch
+leave the 20 to 200 µs window (one recorded attempt), and the release delay over mismatch at
+ff_rchigh on a 1 µs ramp (row por_delay_mc, added after the CI run above: 162.9 to 223.8 µs over 5
+samples in `signoff run signoff/andonreset_passives.toml`, extracted core, other leaves schematic, with
+the nominal at 195.4 µs). The stretch
 window of 1.45 to 1.55 V is missed at 70 C (recorded attempt in the design notes). The four planted faults (a doubled TRIM2 segment, the start-up kick on
 the wrong mirror gate, a string unit left out of the layout, the controller keeping a bit on DET = 0)
 are each caught. The trim controller `por_trim_sar` (`rtl/`) has a self-checking Icarus bench, goes

@@ -497,6 +497,13 @@ about 84 resistor units, and REFOK rising at up to 122 % of the settled current;
 passives corners and other benches were not run. The skew current above was taken for the skew
 target; this route is the recorded candidate for the trimmed window.
 
+**The release delay at ff with high passives leaves 200 µs over mismatch.** With the skew current the
+nominal power-up delay at ff_rchigh on a 1 µs ramp came inside the window (195.4 µs, from 206.6), but 5
+fixed-seed samples there read 162.9 to 223.8 µs, two of them over 200 µs (`signoff sim
+signoff/andonreset_passives.toml powerup --corner ff_rchigh --samples 5 --at tramp=1u`, extracted core).
+The timer's spread at that corner (σ 25 µs) is the cause; the passives configuration now carries the
+row por_delay_mc, pending until the delay is centred.
+
 ## Start-up qualification (por_bmref, por_settle)
 
 Block figures from `tb_bmref` on the schematic (`tools/block.sh`) at the seven corners tt, ss_cold,
