@@ -6,7 +6,7 @@ from andonreset.spice import SpiceError
 
 SETTLE = 500e-6
 WINDOW = 100e-6
-AFTER = 1.3e-3
+AFTER = 1.5e-3
 
 
 def main():
@@ -14,7 +14,7 @@ def main():
     tramp = seconds(corner.param("tramp", "1m"))
     session, code, _, vrise, vfall = trimmed(corner)
 
-    # the power-up ramp, run 1.3 ms past its end
+    # the power-up ramp, run 1.5 ms past its end
     stop = tramp + AFTER
     supply = [(0, 0), (tramp, corner.vdd), (stop, corner.vdd)]
     text, blocks = deck(corner, corner.header, supply, code=code,
