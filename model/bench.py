@@ -31,7 +31,7 @@ def describe(d):
                      f"{lg.q_fall * 1e15:.2f} fC, {lg.t_fall * 1e6:.3f} us falling")
     if tm:
         lines.append(f"timer: C {tm.c * 1e12:.3f} pF, I_charge {tm.i_charge0 * 1e9:.2f} nA at {tm.v_c0:g} V "
-                     f"(kappa {tm.kappa * 100:.2f} %/V), V_T+ {tm.v_tplus0:.4f} V (mu {tm.mu:.3f}), "
+                     f"(kappa {tm.kappa * 100:.2f} %/V), V_th {tm.v_th0:.4f} V (mu {tm.mu:.3f}), "
                      f"t_lat {tm.t_lat * 1e9:.1f} ns")
     return lines
 

@@ -25,6 +25,8 @@ RAMP_TOP = 1.98
 RAMP_TIME = 1e-3
 
 REFERENCE = "Xref {vdd} 0 {pb} {nb} {refok} por_bmref"
+# the last device of the timer's charge copy, whose drain feeds the capacitor
+COPY = "@m.xtimer.xmc6.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
 def _run(corner, name, text):
@@ -211,7 +213,9 @@ def lag(corner, header, code, held_rise, held_fall, slopes):
 
 
 def timer(corner, header, levels):
-    """por_timer from `lo` falling with VDD held: charge current, capacitance, trip and latency"""
+    """por_timer from `lo` falling with VDD held: charge current, capacitance, trip and latency;
+    the charge current is read on the last device of the copy, since the supply current also carries
+    the threshold branch and the comparator"""
     out = {}
     tag = _tag(header)
     for level in levels:
@@ -229,29 +233,29 @@ def timer(corner, header, levels):
             REFERENCE.format(vdd="VDD", pb="PB", nb="NB", refok="REFOK"),
             "Xstack VDD 0 PB NB 0 0 0 0 0 0 yb por_vstack",
             f"Vlo lo 0 {pwl(lo)}",
-            "Vmt VDD vt 0",
-            "Xtimer vt 0 PB NB lo wt cap por_timer",
-            "Xwait VDD 0 cap wt por_schmitt",
+            "Xtimer VDD 0 PB lo wt cap tc por_timer",
+            "Xwait VDD 0 tc wt por_schmitt",
             "Xdrive VDD 0 wt lo RST DET por_outbuf",
-            *[f"Cw{net} {net} 0 5f" for net in ("PB", "NB", "REFOK", "yb", "lo", "cap", "wt")],
+            *[f"Cw{net} {net} 0 5f" for net in ("PB", "NB", "REFOK", "yb", "lo", "cap", "tc", "wt")],
             "Crst RST 0 1p",
             "Cdet DET 0 50f",
-            ".save v(VDD) v(cap) v(wt) v(RST) i(Vmt)",
+            f".save v(VDD) v(cap) v(wt) v(RST) {COPY}",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             f"tran {TIMER_STEP:g} {stop:.6g} 0 {TIMER_STEP:g}",
-            "wrdata timer.txt v(vdd) v(cap) v(wt) v(rst) i(vmt)",
+            f"let icopy = abs({COPY})",
+            "wrdata timer.txt v(vdd) v(cap) v(wt) v(rst) icopy",
             ".endc",
             ".end",
         ]) + "\n"
         folder, _ = _run(corner, f"timer_{tag}_{level:g}", text)
-        data = read_wrdata(os.path.join(folder, "timer.txt"), ["v(vdd)", "v(cap)", "v(wt)", "v(rst)", "i(vmt)"])
+        data = read_wrdata(os.path.join(folder, "timer.txt"), ["v(vdd)", "v(cap)", "v(wt)", "v(rst)", "icopy"])
         t, vdd, cap = data["time"], data["v(vdd)"], data["v(cap)"]
         try:
             t_trip = measure.first_crossing(t, data["v(wt)"] - vdd / 2, 0.0, rising=False, start=t0)
             t_rst = measure.first_crossing(t, data["v(rst)"] - vdd / 2, 0.0, rising=False, start=t0)
-            charge = measure.average(t, data["i(vmt)"], t0, t_trip) * (t_trip - t0)
+            charge = measure.average(t, data["icopy"], t0, t_trip) * (t_trip - t0)
         except measure.MeasureError as error:
             raise SpiceError(f"timer at {level} V: {error}") from None
         v_start = float(np.interp(t0, t, cap))

@@ -103,7 +103,7 @@ def lag(d, held, ramps, limits=(3e-3, 3e-3)):
 
 
 def timer(raw):
-    """C from the charge and the swing, I_charge and V_T+ at two supplies, latency after the trip"""
+    """C from the charge and the swing, I_charge and the trip voltage at two supplies, latency after the trip"""
     levels = sorted(raw)
     if len(levels) != 2:
         raise FitError(f"timer needs two supply levels, not {levels}")
@@ -116,4 +116,4 @@ def timer(raw):
     c_mean = float(np.mean(c))
     lat = [raw[v]["t_release"] - c_mean * v_tp[k] / i[k] for k, v in enumerate(levels)]
     return th.Timer(c=c_mean, i_charge0=i0, kappa=(i[1] - i[0]) / (b - a) / i0, v_c0=v_c0,
-                    v_tplus0=(v_tp[0] + v_tp[1]) / 2, mu=(v_tp[1] - v_tp[0]) / (b - a), t_lat=float(np.mean(lat)))
+                    v_th0=(v_tp[0] + v_tp[1]) / 2, mu=(v_tp[1] - v_tp[0]) / (b - a), t_lat=float(np.mean(lat)))

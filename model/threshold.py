@@ -2,18 +2,20 @@
 
     V_rise(code, T, S) = N·V_GS(I_t, T) + I_t·R_trim(code, T) + ΔV_ramp(S)
     V_fall(code, T, S) = N·V_GS(I_t, T) + I_t·(R_trim(code, T) − R_h + R_h ∥ R_on,h) − ΔV_ramp,fall(S)
-    t_release          = ΔV_ramp(S)/S + C·V_T+/I_charge + t_lat     (after the held threshold's crossing)
+    t_release          = ΔV_ramp(S)/S + C·V_th/I_charge + t_lat     (after the held threshold's crossing)
 
     V_GS(I, V_S)   = V_0 + (m_0 + m_1·V_S)·ln(I / I_0) + γ·(√(φ + V_S) − √φ)
     I_t(V)         = I_t0·(1 + λ·(V − V_t0))
     R_trim(code)   = R_base + Σ_k (bit_k ? R_k : R_k ∥ R_on,k) + R_h      (bit 1 opens switch k)
     ΔV_ramp(S)     = √(2·Q_c·r_t·S) + S·t_c,   r_t = dV/dI_t at the trip
-    I_charge(V)    = I_c0·(1 + κ·(V − V_c0)),   V_T+(V) = V_T0 + μ·(V − V_c0)
+    I_charge(V)    = I_c0·(1 + κ·(V − V_c0)),   V_th(V) = V_th0 + μ·(V − V_c0)
 
 I_t is the string's current at the decision: the stack's own and its 1:1 comparator copy's, whose
 source is the top of the string too, so V_GS is taken against the string current. Each stack device's
 source sits on the one below it (body effect). Q_c is the charge the comparator node moves to decide;
-r_t turns the supply's slope into the imbalance current that moves it. S is the supply's slope.
+r_t turns the supply's slope into the imbalance current that moves it. S is the supply's slope. V_th is
+the timer capacitor's voltage at the trip: a PB copy through a resistor of the reference's type, so
+C·V_th/I_charge follows R·C and hardly the supply.
 """
 import math
 from dataclasses import dataclass, fields
@@ -75,7 +77,7 @@ class Timer:
     i_charge0: float
     kappa: float
     v_c0: float
-    v_tplus0: float
+    v_th0: float
     mu: float
     t_lat: float
 
@@ -161,12 +163,12 @@ def i_charge(v, tm):
     return tm.i_charge0 * (1 + tm.kappa * (v - tm.v_c0))
 
 
-def v_tplus(v, tm):
-    return tm.v_tplus0 + tm.mu * (v - tm.v_c0)
+def v_th(v, tm):
+    return tm.v_th0 + tm.mu * (v - tm.v_c0)
 
 
 def t_timer(v, tm):
-    return tm.c * v_tplus(v, tm) / i_charge(v, tm) + tm.t_lat
+    return tm.c * v_th(v, tm) / i_charge(v, tm) + tm.t_lat
 
 
 def release(code, d, slope, v_end):

@@ -6,8 +6,8 @@ Xhold VDD VSS sc hold por_schmitt
 Xstack VDD VSS PB NB frc tb3 tb2 tb1 tb0 hb yb por_vstack
 Xdetect VDD VSS NB REFOK TRIM3 TRIM2 TRIM1 TRIM0 frc lo yb ab tb3 tb2 tb1 tb0 hb por_vdet
 Xdecide VDD VSS ab lo por_schmitt
-Xtimer VDD VSS PB NB lo wt cap por_timer
-Xwait VDD VSS cap wt por_schmitt
+Xtimer VDD VSS PB lo wt cap tc por_timer
+Xwait VDD VSS tc wt por_schmitt
 Xdrive VDD VSS wt lo RST DET por_outbuf
 
 * estimated wire load between blocks
@@ -27,4 +27,5 @@ Cab ab VSS 5f
 Clo lo VSS 5f
 Ccap cap VSS 5f
 Cwt wt VSS 5f
+Ctc tc VSS 5f
 .ends andonreset

@@ -26,7 +26,7 @@ def known(lam=0.0):
                        r_on3=1e-3, r_on2=1e-3, r_on1=1e-3, r_on0=1e-3, r_onh=1e-3)
     trip = th.Trip(i_t0=100e-9, lam=lam, v_t0=1.2)
     lag = th.Lag(q_rise=10e-15, t_rise=0.5e-6, q_fall=5e-15, t_fall=1e-6)
-    timer = th.Timer(c=2e-12, i_charge0=18e-9, kappa=0.0, v_c0=1.5, v_tplus0=0.9, mu=0.0, t_lat=1e-6)
+    timer = th.Timer(c=2e-12, i_charge0=18e-9, kappa=0.0, v_c0=1.5, v_th0=0.9, mu=0.0, t_lat=1e-6)
     return th.Die(stack, string, trip, lag=lag, timer=timer)
 
 

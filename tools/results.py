@@ -1,7 +1,8 @@
 """Writes the results tables of README.md and doc/datasheet.md from the reports of one sign-off run.
 
     python3 tools/results.py RUN_NAME build/signoff/andonreset/report.json build/signoff/por_vstack/report.json \
-        build/signoff/andonreset_skew/report.json build/signoff/andonreset_passives/report.json
+        build/signoff/andonreset_skew/report.json build/signoff/andonreset_passives/report.json \
+        build/signoff/andonreset_delay/report.json
 
 Each table goes between the markers <!-- results:KIND --> and <!-- /results:KIND --> of each file."""
 import json
@@ -10,7 +11,7 @@ import sys
 import tomllib
 
 # configurations with a table of their own; the others' rows go to the locked and project tables
-OWN_TABLE = {"andonreset_skew": "skew", "andonreset_passives": "passives"}
+OWN_TABLE = {"andonreset_skew": "skew", "andonreset_passives": "passives", "andonreset_delay": "delay"}
 FILES = ["README.md", "doc/datasheet.md"]
 ITEM = re.compile(r"^(?P<value>-?[0-9.eE+-]+) ?(?P<unit>[^(]*?) \((?P<limits>[^)]*)\)(?: at (?P<where>[^;]*))?"
                   r"(?:; (?P<count>\d+) values from (?P<low>[^,\s]+) to (?P<high>[^,\s]+))?")

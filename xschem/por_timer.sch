@@ -8,17 +8,17 @@ T {ports} -640 -880 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -840 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -600 -810 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -600 -780 0 0 {name=p3 lab=PB}
-C {devices/ipin.sym} -600 -750 0 0 {name=p4 lab=NB}
 C {devices/ipin.sym} -600 -720 0 0 {name=p5 lab=LO}
 C {devices/ipin.sym} -600 -690 0 0 {name=p6 lab=WT}
 C {devices/iopin.sym} -600 -660 0 0 {name=p7 lab=CAP}
+C {devices/opin.sym} -560 -630 0 0 {name=p8 lab=TC}
 T {charge path, open while LO = 1} -60 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2200 -400 0 0 {name=MC1 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -2180 -430 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -2180 -370 0 1 {name=l2 lab=q1}
 C {devices/lab_pin.sym} -2220 -400 0 0 {name=l3 lab=PB}
 C {devices/lab_pin.sym} -2180 -400 0 1 {name=l4 lab=VDD}
-T {PB copy: 3 in series, W = 2.03, L = 8, wells on VDD} -2140 -420 0 0 0.2 0.2 {}
+T {PB copy: 6 in series, W = 2.03, L = 8, wells on VDD: about 9 nA at tt, 97 um2 of gate for matching} -2140 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2020 -400 0 0 {name=MC2 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -2000 -430 0 1 {name=l5 lab=q1}
 C {devices/lab_pin.sym} -2000 -370 0 1 {name=l6 lab=q2}
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} -2040 -400 0 0 {name=l7 lab=PB}
 C {devices/lab_pin.sym} -2000 -400 0 1 {name=l8 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1840 -400 0 0 {name=MC3 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -1820 -430 0 1 {name=l9 lab=q2}
-C {devices/lab_pin.sym} -1820 -370 0 1 {name=l10 lab=m}
+C {devices/lab_pin.sym} -1820 -370 0 1 {name=l10 lab=q3}
 C {devices/lab_pin.sym} -1860 -400 0 0 {name=l11 lab=PB}
 C {devices/lab_pin.sym} -1820 -400 0 1 {name=l12 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -34,12 +34,27 @@ C {devices/lab_pin.sym} 20 -280 0 1 {name=l13 lab=m}
 C {devices/lab_pin.sym} 20 -220 0 1 {name=l14 lab=CAP}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l15 lab=LO}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1660 -400 0 0 {name=MC4 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -1640 -430 0 1 {name=l107 lab=q3}
+C {devices/lab_pin.sym} -1640 -370 0 1 {name=l108 lab=q4}
+C {devices/lab_pin.sym} -1680 -400 0 0 {name=l109 lab=PB}
+C {devices/lab_pin.sym} -1640 -400 0 1 {name=l110 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1480 -400 0 0 {name=MC5 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -1460 -430 0 1 {name=l111 lab=q4}
+C {devices/lab_pin.sym} -1460 -370 0 1 {name=l112 lab=q5}
+C {devices/lab_pin.sym} -1500 -400 0 0 {name=l113 lab=PB}
+C {devices/lab_pin.sym} -1460 -400 0 1 {name=l114 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1300 -400 0 0 {name=MC6 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -1280 -430 0 1 {name=l115 lab=q5}
+C {devices/lab_pin.sym} -1280 -370 0 1 {name=l116 lab=m}
+C {devices/lab_pin.sym} -1320 -400 0 0 {name=l117 lab=PB}
+C {devices/lab_pin.sym} -1280 -400 0 1 {name=l118 lab=VDD}
 T {switch, off while LO = 1} 60 -270 0 0 0.2 0.2 {}
-T {C1: 4 equal units of 10.5 x 10.5 um} -60 -130 0 0 0.3 0.3 {}
+T {C1 to C8: 8 equal units of 10.5 x 10.5 um, about 1.8 pF} -60 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -2200 -50 0 0 {name=C1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -2200 -80 0 1 {name=l17 lab=CAP}
 C {devices/lab_pin.sym} -2200 -20 0 1 {name=l18 lab=VSS}
-T {C V_T+ / (I_copy - I_MSK): about 118 us at tt} -2140 -70 0 0 0.2 0.2 {}
+T {C V_th / I_copy: about 120 us at tt} -2140 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -2020 -50 0 0 {name=C2 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -2020 -80 0 1 {name=l19 lab=CAP}
 C {devices/lab_pin.sym} -2020 -20 0 1 {name=l20 lab=VSS}
@@ -49,24 +64,216 @@ C {devices/lab_pin.sym} -1840 -20 0 1 {name=l22 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1660 -50 0 0 {name=C4 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1660 -80 0 1 {name=l23 lab=CAP}
 C {devices/lab_pin.sym} -1660 -20 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -800 150 0 0 {name=MSK L=4 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -780 120 0 1 {name=l25 lab=CAP}
-C {devices/lab_pin.sym} -780 180 0 1 {name=l26 lab=ks}
-C {devices/lab_pin.sym} -820 150 0 0 {name=l27 lab=NB}
-C {devices/lab_pin.sym} -780 150 0 1 {name=l28 lab=VSS}
-T {regular-Vt NB copy: takes a larger share hot and fast,} -740 130 0 0 0.2 0.2 {}
-T {so the delay spreads less over corners} -740 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -800 300 0 0 {name=MSW L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -780 270 0 1 {name=l29 lab=ks}
-C {devices/lab_pin.sym} -780 330 0 1 {name=l30 lab=VSS}
-C {devices/lab_pin.sym} -820 300 0 0 {name=l31 lab=WT}
-C {devices/lab_pin.sym} -780 300 0 1 {name=l32 lab=VSS}
-T {off once released: no current after the release} -740 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1480 -50 0 0 {name=C5 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1480 -80 0 1 {name=l119 lab=CAP}
+C {devices/lab_pin.sym} -1480 -20 0 1 {name=l120 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 -50 0 0 {name=C6 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1300 -80 0 1 {name=l121 lab=CAP}
+C {devices/lab_pin.sym} -1300 -20 0 1 {name=l122 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1120 -50 0 0 {name=C7 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -1120 -80 0 1 {name=l123 lab=CAP}
+C {devices/lab_pin.sym} -1120 -20 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -50 0 0 {name=C8 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -940 -80 0 1 {name=l125 lab=CAP}
+C {devices/lab_pin.sym} -940 -20 0 1 {name=l126 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l33 lab=CAP}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l35 lab=LO}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l36 lab=VSS}
+T {threshold: V_th = I_x R_th, about 0.49 V at tt} -2200 220 0 0 0.3 0.3 {}
+T {two PB unit copies into 32 units of the reference's resistor: t = C R_th I_x / I_copy, so R and C alone set it} -2200 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -2200 330 0 0 {name=MT1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -2180 300 0 1 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} -2180 360 0 1 {name=l128 lab=tx}
+C {devices/lab_pin.sym} -2220 330 0 0 {name=l129 lab=PB}
+C {devices/lab_pin.sym} -2180 330 0 1 {name=l130 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -2020 330 0 0 {name=MT2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -2000 300 0 1 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} -2000 360 0 1 {name=l132 lab=tx}
+C {devices/lab_pin.sym} -2040 330 0 0 {name=l133 lab=PB}
+C {devices/lab_pin.sym} -2000 330 0 1 {name=l134 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1840 330 0 0 {name=MTS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1820 300 0 1 {name=l135 lab=tx}
+C {devices/lab_pin.sym} -1820 360 0 1 {name=l136 lab=TH}
+C {devices/lab_pin.sym} -1860 330 0 0 {name=l137 lab=WT}
+C {devices/lab_pin.sym} -1820 330 0 1 {name=l138 lab=VSS}
+T {on only while WT = 1: once released TH falls to VSS, so the comparator holds the released state} -1780 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -2200 480 0 0 {name=RT1 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -2200 450 0 1 {name=l139 lab=TH}
+C {devices/lab_pin.sym} -2200 510 0 1 {name=l140 lab=t1}
+C {devices/lab_pin.sym} -2220 480 0 0 {name=l141 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -2080 480 0 0 {name=RT2 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -2080 450 0 1 {name=l142 lab=t1}
+C {devices/lab_pin.sym} -2080 510 0 1 {name=l143 lab=t2}
+C {devices/lab_pin.sym} -2100 480 0 0 {name=l144 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1960 480 0 0 {name=RT3 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1960 450 0 1 {name=l145 lab=t2}
+C {devices/lab_pin.sym} -1960 510 0 1 {name=l146 lab=t3}
+C {devices/lab_pin.sym} -1980 480 0 0 {name=l147 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1840 480 0 0 {name=RT4 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1840 450 0 1 {name=l148 lab=t3}
+C {devices/lab_pin.sym} -1840 510 0 1 {name=l149 lab=t4}
+C {devices/lab_pin.sym} -1860 480 0 0 {name=l150 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1720 480 0 0 {name=RT5 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1720 450 0 1 {name=l151 lab=t4}
+C {devices/lab_pin.sym} -1720 510 0 1 {name=l152 lab=t5}
+C {devices/lab_pin.sym} -1740 480 0 0 {name=l153 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1600 480 0 0 {name=RT6 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1600 450 0 1 {name=l154 lab=t5}
+C {devices/lab_pin.sym} -1600 510 0 1 {name=l155 lab=t6}
+C {devices/lab_pin.sym} -1620 480 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1480 480 0 0 {name=RT7 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1480 450 0 1 {name=l157 lab=t6}
+C {devices/lab_pin.sym} -1480 510 0 1 {name=l158 lab=t7}
+C {devices/lab_pin.sym} -1500 480 0 0 {name=l159 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1360 480 0 0 {name=RT8 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1360 450 0 1 {name=l160 lab=t7}
+C {devices/lab_pin.sym} -1360 510 0 1 {name=l161 lab=t8}
+C {devices/lab_pin.sym} -1380 480 0 0 {name=l162 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1240 480 0 0 {name=RT9 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1240 450 0 1 {name=l163 lab=t8}
+C {devices/lab_pin.sym} -1240 510 0 1 {name=l164 lab=t9}
+C {devices/lab_pin.sym} -1260 480 0 0 {name=l165 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1120 480 0 0 {name=RT10 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1120 450 0 1 {name=l166 lab=t9}
+C {devices/lab_pin.sym} -1120 510 0 1 {name=l167 lab=t10}
+C {devices/lab_pin.sym} -1140 480 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1000 480 0 0 {name=RT11 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1000 450 0 1 {name=l169 lab=t10}
+C {devices/lab_pin.sym} -1000 510 0 1 {name=l170 lab=t11}
+C {devices/lab_pin.sym} -1020 480 0 0 {name=l171 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -880 480 0 0 {name=RT12 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -880 450 0 1 {name=l172 lab=t11}
+C {devices/lab_pin.sym} -880 510 0 1 {name=l173 lab=t12}
+C {devices/lab_pin.sym} -900 480 0 0 {name=l174 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -760 480 0 0 {name=RT13 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -760 450 0 1 {name=l175 lab=t12}
+C {devices/lab_pin.sym} -760 510 0 1 {name=l176 lab=t13}
+C {devices/lab_pin.sym} -780 480 0 0 {name=l177 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -640 480 0 0 {name=RT14 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -640 450 0 1 {name=l178 lab=t13}
+C {devices/lab_pin.sym} -640 510 0 1 {name=l179 lab=t14}
+C {devices/lab_pin.sym} -660 480 0 0 {name=l180 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -520 480 0 0 {name=RT15 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -520 450 0 1 {name=l181 lab=t14}
+C {devices/lab_pin.sym} -520 510 0 1 {name=l182 lab=t15}
+C {devices/lab_pin.sym} -540 480 0 0 {name=l183 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -400 480 0 0 {name=RT16 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 450 0 1 {name=l184 lab=t15}
+C {devices/lab_pin.sym} -400 510 0 1 {name=l185 lab=t16}
+C {devices/lab_pin.sym} -420 480 0 0 {name=l186 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -2200 600 0 0 {name=RT17 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -2200 570 0 1 {name=l187 lab=t16}
+C {devices/lab_pin.sym} -2200 630 0 1 {name=l188 lab=t17}
+C {devices/lab_pin.sym} -2220 600 0 0 {name=l189 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -2080 600 0 0 {name=RT18 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -2080 570 0 1 {name=l190 lab=t17}
+C {devices/lab_pin.sym} -2080 630 0 1 {name=l191 lab=t18}
+C {devices/lab_pin.sym} -2100 600 0 0 {name=l192 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1960 600 0 0 {name=RT19 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1960 570 0 1 {name=l193 lab=t18}
+C {devices/lab_pin.sym} -1960 630 0 1 {name=l194 lab=t19}
+C {devices/lab_pin.sym} -1980 600 0 0 {name=l195 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1840 600 0 0 {name=RT20 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1840 570 0 1 {name=l196 lab=t19}
+C {devices/lab_pin.sym} -1840 630 0 1 {name=l197 lab=t20}
+C {devices/lab_pin.sym} -1860 600 0 0 {name=l198 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1720 600 0 0 {name=RT21 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1720 570 0 1 {name=l199 lab=t20}
+C {devices/lab_pin.sym} -1720 630 0 1 {name=l200 lab=t21}
+C {devices/lab_pin.sym} -1740 600 0 0 {name=l201 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1600 600 0 0 {name=RT22 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1600 570 0 1 {name=l202 lab=t21}
+C {devices/lab_pin.sym} -1600 630 0 1 {name=l203 lab=t22}
+C {devices/lab_pin.sym} -1620 600 0 0 {name=l204 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1480 600 0 0 {name=RT23 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1480 570 0 1 {name=l205 lab=t22}
+C {devices/lab_pin.sym} -1480 630 0 1 {name=l206 lab=t23}
+C {devices/lab_pin.sym} -1500 600 0 0 {name=l207 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1360 600 0 0 {name=RT24 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1360 570 0 1 {name=l208 lab=t23}
+C {devices/lab_pin.sym} -1360 630 0 1 {name=l209 lab=t24}
+C {devices/lab_pin.sym} -1380 600 0 0 {name=l210 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1240 600 0 0 {name=RT25 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1240 570 0 1 {name=l211 lab=t24}
+C {devices/lab_pin.sym} -1240 630 0 1 {name=l212 lab=t25}
+C {devices/lab_pin.sym} -1260 600 0 0 {name=l213 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1120 600 0 0 {name=RT26 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1120 570 0 1 {name=l214 lab=t25}
+C {devices/lab_pin.sym} -1120 630 0 1 {name=l215 lab=t26}
+C {devices/lab_pin.sym} -1140 600 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1000 600 0 0 {name=RT27 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1000 570 0 1 {name=l217 lab=t26}
+C {devices/lab_pin.sym} -1000 630 0 1 {name=l218 lab=t27}
+C {devices/lab_pin.sym} -1020 600 0 0 {name=l219 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -880 600 0 0 {name=RT28 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -880 570 0 1 {name=l220 lab=t27}
+C {devices/lab_pin.sym} -880 630 0 1 {name=l221 lab=t28}
+C {devices/lab_pin.sym} -900 600 0 0 {name=l222 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -760 600 0 0 {name=RT29 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -760 570 0 1 {name=l223 lab=t28}
+C {devices/lab_pin.sym} -760 630 0 1 {name=l224 lab=t29}
+C {devices/lab_pin.sym} -780 600 0 0 {name=l225 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -640 600 0 0 {name=RT30 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -640 570 0 1 {name=l226 lab=t29}
+C {devices/lab_pin.sym} -640 630 0 1 {name=l227 lab=t30}
+C {devices/lab_pin.sym} -660 600 0 0 {name=l228 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -520 600 0 0 {name=RT31 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -520 570 0 1 {name=l229 lab=t30}
+C {devices/lab_pin.sym} -520 630 0 1 {name=l230 lab=t31}
+C {devices/lab_pin.sym} -540 600 0 0 {name=l231 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -400 600 0 0 {name=RT32 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -400 570 0 1 {name=l232 lab=t31}
+C {devices/lab_pin.sym} -400 630 0 1 {name=l233 lab=VSS}
+C {devices/lab_pin.sym} -420 600 0 0 {name=l234 lab=VSS}
+T {comparator: CAP against TH, then a second stage for full swing at TC} 0 220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 330 0 0 {name=MP L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l235 lab=VDD}
+C {devices/lab_pin.sym} 20 360 0 1 {name=l236 lab=cs}
+C {devices/lab_pin.sym} -20 330 0 0 {name=l237 lab=PB}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l238 lab=VDD}
+T {tail: PB copy, about 30 nA at tt} 60 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 480 0 0 {name=MA L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -80 450 0 1 {name=l239 lab=cs}
+C {devices/lab_pin.sym} -80 510 0 1 {name=l240 lab=da}
+C {devices/lab_pin.sym} -120 480 0 0 {name=l241 lab=TH}
+C {devices/lab_pin.sym} -80 480 0 1 {name=l242 lab=cs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 480 0 0 {name=MB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 450 0 1 {name=l243 lab=cs}
+C {devices/lab_pin.sym} 120 510 0 1 {name=l244 lab=o1}
+C {devices/lab_pin.sym} 80 480 0 0 {name=l245 lab=CAP}
+C {devices/lab_pin.sym} 120 480 0 1 {name=l246 lab=cs}
+T {lvt pair, 16 um2 each, wells on cs: works from CAP = 0 V} 160 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 630 0 0 {name=MNA L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 600 0 1 {name=l247 lab=da}
+C {devices/lab_pin.sym} -80 660 0 1 {name=l248 lab=VSS}
+C {devices/lab_pin.sym} -120 630 0 0 {name=l249 lab=da}
+C {devices/lab_pin.sym} -80 630 0 1 {name=l250 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 630 0 0 {name=MNB L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 600 0 1 {name=l251 lab=o1}
+C {devices/lab_pin.sym} 120 660 0 1 {name=l252 lab=VSS}
+C {devices/lab_pin.sym} 80 630 0 0 {name=l253 lab=da}
+C {devices/lab_pin.sym} 120 630 0 1 {name=l254 lab=VSS}
+T {mirror: o1 high while CAP < TH} 160 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 480 0 0 {name=ML L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 450 0 1 {name=l255 lab=VDD}
+C {devices/lab_pin.sym} 420 510 0 1 {name=l256 lab=TC}
+C {devices/lab_pin.sym} 380 480 0 0 {name=l257 lab=PB}
+C {devices/lab_pin.sym} 420 480 0 1 {name=l258 lab=VDD}
+T {load: PB copy; no current once TC is high} 460 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 630 0 0 {name=MN2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l259 lab=TC}
+C {devices/lab_pin.sym} 420 660 0 1 {name=l260 lab=VSS}
+C {devices/lab_pin.sym} 380 630 0 0 {name=l261 lab=o1}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l262 lab=VSS}
+T {lvt: on at the o1 that CAP = 0 V leaves; L = 2 leaks little} 460 610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=MF L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 750 0 1 {name=l263 lab=TC}
+C {devices/lab_pin.sym} 420 810 0 1 {name=l264 lab=VSS}
+C {devices/lab_pin.sym} 380 780 0 0 {name=l265 lab=LO}
+C {devices/lab_pin.sym} 420 780 0 1 {name=l266 lab=VSS}
+T {TC low while LO = 1, whatever the comparator reads} 460 760 0 0 0.2 0.2 {}
 T {discharge while LO = 1} 60 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -250 0 0 {name=MU L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l37 lab=m}
@@ -147,7 +354,7 @@ C {devices/capa.sym} 1400 -400 0 0 {name=Cw1 m=1 value=2f footprint=1206 device=
 C {devices/lab_pin.sym} 1400 -430 0 1 {name=l85 lab=m}
 C {devices/lab_pin.sym} 1400 -370 0 1 {name=l86 lab=VSS}
 C {devices/capa.sym} 1400 -300 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 -330 0 1 {name=l87 lab=ks}
+C {devices/lab_pin.sym} 1400 -330 0 1 {name=l87 lab=q3}
 C {devices/lab_pin.sym} 1400 -270 0 1 {name=l88 lab=VSS}
 C {devices/capa.sym} 1400 -200 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 -230 0 1 {name=l89 lab=r}
@@ -176,3 +383,24 @@ C {devices/lab_pin.sym} 1400 530 0 1 {name=l104 lab=VSS}
 C {devices/capa.sym} 1400 600 0 0 {name=Cw11 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 570 0 1 {name=l105 lab=q2}
 C {devices/lab_pin.sym} 1400 630 0 1 {name=l106 lab=VSS}
+C {devices/capa.sym} 1400 700 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 670 0 1 {name=l267 lab=q4}
+C {devices/lab_pin.sym} 1400 730 0 1 {name=l268 lab=VSS}
+C {devices/capa.sym} 1400 800 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 770 0 1 {name=l269 lab=q5}
+C {devices/lab_pin.sym} 1400 830 0 1 {name=l270 lab=VSS}
+C {devices/capa.sym} 1400 900 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 870 0 1 {name=l271 lab=tx}
+C {devices/lab_pin.sym} 1400 930 0 1 {name=l272 lab=VSS}
+C {devices/capa.sym} 1400 1000 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 970 0 1 {name=l273 lab=TH}
+C {devices/lab_pin.sym} 1400 1030 0 1 {name=l274 lab=VSS}
+C {devices/capa.sym} 1400 1100 0 0 {name=Cw16 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1070 0 1 {name=l275 lab=cs}
+C {devices/lab_pin.sym} 1400 1130 0 1 {name=l276 lab=VSS}
+C {devices/capa.sym} 1400 1200 0 0 {name=Cw17 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1170 0 1 {name=l277 lab=da}
+C {devices/lab_pin.sym} 1400 1230 0 1 {name=l278 lab=VSS}
+C {devices/capa.sym} 1400 1300 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1270 0 1 {name=l279 lab=o1}
+C {devices/lab_pin.sym} 1400 1330 0 1 {name=l280 lab=VSS}

@@ -9,9 +9,6 @@ Cdecouple VDD 0 100n
 * refrun=0: the reference stops with the detector through the dip
 Bref PB 0 I='50n*(temper+273.15)/300.15*(refrun+(1-refrun)*v(abc))*(1-exp(-max(v(PB),0)/0.05))'
 XPD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-* NB from one unit copy into the nfet diode, as in por_bmref
-XPN NB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XND NB NB 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 * detector stand-in: above from 10 us, below through the dip, above 5 us after it
 Vabc abc 0 pwl(0 0 10u 0 15u 1 {tdip} 1 {tdip+1u} 0 {tdip+66u} 0 {tdip+71u} 1)
 Bab ab 0 V='v(VDD)*v(abc)'
@@ -21,12 +18,13 @@ Vloc loc 0 pwl(0 1 10u 1 15u 0)
 Blos los 0 V='v(VDD)*v(loc)'
 Rlos los lo {stuck ? 10k : 1g}
 Rlod lod lo {stuck ? 1g : 1}
-Xtimer VDD 0 PB NB lo wt cap por_timer
-Xwait VDD 0 cap wt por_schmitt
+Xtimer VDD 0 PB lo wt cap tc por_timer
+Xwait VDD 0 tc wt por_schmitt
 Xdrive VDD 0 wt lo RST DET por_outbuf
 Cab ab 0 5f
 Clo lo 0 5f
 Ccap cap 0 5f
+Ctc tc 0 5f
 Cwt wt 0 5f
 Crst RST 0 1p
 Cdet DET 0 50f

@@ -8,9 +8,6 @@ Cdecouple VDD 0 100n
 * reference stand-in: ideal ptat current into the unit diode pfet
 Bref PB 0 I='50n*(temper+273.15)/300.15*(1-exp(-max(v(PB),0)/0.05))'
 XPD PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-* NB from one unit copy into the nfet diode, as in por_bmref
-XPN NB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XND NB NB 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * detector stand-in: ab follows VDD when above, slow edges
 Vabc abc 0 pwl(0 0 10u 0 15u 1 400u 1 405u 0)
@@ -19,13 +16,14 @@ Bab ab 0 V='v(VDD)*v(abc)'
 * the chain as at the top
 Xdecide VDD 0 ab lo por_schmitt
 Vmt VDD vt 0
-Xtimer vt 0 PB NB lo wt cap por_timer
-Xwait VDD 0 cap wt por_schmitt
+Xtimer vt 0 PB lo wt cap tc por_timer
+Xwait VDD 0 tc wt por_schmitt
 Vmd VDD vd 0
 Xdrive vd 0 wt lo RST DET por_outbuf
 Cab ab 0 5f
 Clo lo 0 5f
 Ccap cap 0 5f
+Ctc tc 0 5f
 Cwt wt 0 5f
 Crst RST 0 1p
 Cdet DET 0 50f
