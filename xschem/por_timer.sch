@@ -258,22 +258,28 @@ C {devices/lab_pin.sym} 120 630 0 1 {name=l254 lab=VSS}
 T {mirror: o1 high while CAP < TH} 160 610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 480 0 0 {name=ML L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 450 0 1 {name=l255 lab=VDD}
-C {devices/lab_pin.sym} 420 510 0 1 {name=l256 lab=TC}
+C {devices/lab_pin.sym} 420 510 0 1 {name=l256 lab=tl}
 C {devices/lab_pin.sym} 380 480 0 0 {name=l257 lab=PB}
 C {devices/lab_pin.sym} 420 480 0 1 {name=l258 lab=VDD}
 T {load: PB copy; no current once TC is high} 460 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 650 480 0 0 {name=MLS L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 670 450 0 1 {name=l281 lab=tl}
+C {devices/lab_pin.sym} 670 510 0 1 {name=l282 lab=TC}
+C {devices/lab_pin.sym} 630 480 0 0 {name=l283 lab=LO}
+C {devices/lab_pin.sym} 670 480 0 1 {name=l284 lab=VDD}
+T {open while LO = 1: the start-up kick pulls PB low, and the load must not lift TC then} 710 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 630 0 0 {name=MN2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l259 lab=TC}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l260 lab=VSS}
 C {devices/lab_pin.sym} 380 630 0 0 {name=l261 lab=o1}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l262 lab=VSS}
 T {lvt: on at the o1 that CAP = 0 V leaves; L = 2 leaks little} 460 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=MF L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 780 0 0 {name=MF L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 750 0 1 {name=l263 lab=TC}
 C {devices/lab_pin.sym} 420 810 0 1 {name=l264 lab=VSS}
 C {devices/lab_pin.sym} 380 780 0 0 {name=l265 lab=LO}
 C {devices/lab_pin.sym} 420 780 0 1 {name=l266 lab=VSS}
-T {TC low while LO = 1, whatever the comparator reads} 460 760 0 0 0.2 0.2 {}
+T {TC low while LO = 1, whatever the comparator reads; lvt, as MD: holds from low VDD} 460 760 0 0 0.2 0.2 {}
 T {discharge while LO = 1} 60 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -250 0 0 {name=MU L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l37 lab=m}
@@ -404,3 +410,6 @@ C {devices/lab_pin.sym} 1400 1230 0 1 {name=l278 lab=VSS}
 C {devices/capa.sym} 1400 1300 0 0 {name=Cw18 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 1270 0 1 {name=l279 lab=o1}
 C {devices/lab_pin.sym} 1400 1330 0 1 {name=l280 lab=VSS}
+C {devices/capa.sym} 1400 1400 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1370 0 1 {name=l285 lab=tl}
+C {devices/lab_pin.sym} 1400 1430 0 1 {name=l286 lab=VSS}
