@@ -230,10 +230,10 @@ C {devices/lab_pin.sym} -420 600 0 0 {name=l234 lab=VSS}
 T {comparator: CAP against TH, then a second stage for full swing at TC} 0 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 330 0 0 {name=MP L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l235 lab=VDD}
-C {devices/lab_pin.sym} 20 360 0 1 {name=l236 lab=cs}
+C {devices/lab_pin.sym} 20 360 0 1 {name=l236 lab=cp}
 C {devices/lab_pin.sym} -20 330 0 0 {name=l237 lab=PB}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l238 lab=VDD}
-T {tail: PB copy, about 30 nA at tt} 60 310 0 0 0.2 0.2 {}
+T {tail: PB copy, about 30 nA at tt, through MPS} 60 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 480 0 0 {name=MA L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 450 0 1 {name=l239 lab=cs}
 C {devices/lab_pin.sym} -80 510 0 1 {name=l240 lab=da}
@@ -355,6 +355,28 @@ C {devices/lab_pin.sym} 920 730 0 1 {name=l82 lab=g}
 C {devices/lab_pin.sym} 880 700 0 0 {name=l83 lab=h}
 C {devices/lab_pin.sym} 920 700 0 1 {name=l84 lab=CAP}
 T {L = 8 is the longest bin} 960 680 0 0 0.2 0.2 {}
+T {off once released: the tail through MPS and o1 held low by MO, so no current flows and TC stays high} 1160 220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 330 0 0 {name=MPS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l287 lab=cp}
+C {devices/lab_pin.sym} 1220 360 0 1 {name=l288 lab=cs}
+C {devices/lab_pin.sym} 1180 330 0 0 {name=l289 lab=WB}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l290 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MO L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 450 0 1 {name=l291 lab=o1}
+C {devices/lab_pin.sym} 1220 510 0 1 {name=l292 lab=VSS}
+C {devices/lab_pin.sym} 1180 480 0 0 {name=l293 lab=WB}
+C {devices/lab_pin.sym} 1220 480 0 1 {name=l294 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 630 0 0 {name=MIP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l295 lab=VDD}
+C {devices/lab_pin.sym} 1220 660 0 1 {name=l296 lab=WB}
+C {devices/lab_pin.sym} 1180 630 0 0 {name=l297 lab=WT}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l298 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MIN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 750 0 1 {name=l299 lab=WB}
+C {devices/lab_pin.sym} 1220 810 0 1 {name=l300 lab=VSS}
+C {devices/lab_pin.sym} 1180 780 0 0 {name=l301 lab=WT}
+C {devices/lab_pin.sym} 1220 780 0 1 {name=l302 lab=VSS}
+T {WB = !WT} 1260 700 0 0 0.2 0.2 {}
 T {estimated wire load, 2 fF each internal net} 1360 -480 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1400 -400 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 -430 0 1 {name=l85 lab=m}
@@ -413,3 +435,9 @@ C {devices/lab_pin.sym} 1400 1330 0 1 {name=l280 lab=VSS}
 C {devices/capa.sym} 1400 1400 0 0 {name=Cw19 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 1370 0 1 {name=l285 lab=tl}
 C {devices/lab_pin.sym} 1400 1430 0 1 {name=l286 lab=VSS}
+C {devices/capa.sym} 1400 1500 0 0 {name=Cw20 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1470 0 1 {name=l303 lab=cp}
+C {devices/lab_pin.sym} 1400 1530 0 1 {name=l304 lab=VSS}
+C {devices/capa.sym} 1400 1600 0 0 {name=Cw21 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1570 0 1 {name=l305 lab=WB}
+C {devices/lab_pin.sym} 1400 1630 0 1 {name=l306 lab=VSS}
