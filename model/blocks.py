@@ -26,7 +26,7 @@ RAMP_TIME = 1e-3
 
 REFERENCE = "Xref {vdd} 0 {pb} {nb} {refok} por_bmref"
 # the last device of the timer's charge copy, whose drain feeds the capacitor
-COPY = "@m.xtimer.xmc6.msky130_fd_pr__pfet_01v8_lvt[id]"
+COPY = "@m.xtimer.xmc5.msky130_fd_pr__pfet_01v8_lvt[id]"
 
 
 def _run(corner, name, text):

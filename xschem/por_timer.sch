@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} -2180 -430 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -2180 -370 0 1 {name=l2 lab=q1}
 C {devices/lab_pin.sym} -2220 -400 0 0 {name=l3 lab=PB}
 C {devices/lab_pin.sym} -2180 -400 0 1 {name=l4 lab=VDD}
-T {PB copy: 6 in series, W = 2.03, L = 8, wells on VDD: about 9 nA at tt, 97 um2 of gate for matching} -2140 -420 0 0 0.2 0.2 {}
+T {PB copy: 5 in series, W = 2.03, L = 8, wells on VDD: about 11 nA at tt, 81 um2 of gate for matching} -2140 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2020 -400 0 0 {name=MC2 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -2000 -430 0 1 {name=l5 lab=q1}
 C {devices/lab_pin.sym} -2000 -370 0 1 {name=l6 lab=q2}
@@ -41,20 +41,15 @@ C {devices/lab_pin.sym} -1680 -400 0 0 {name=l109 lab=PB}
 C {devices/lab_pin.sym} -1640 -400 0 1 {name=l110 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -1480 -400 0 0 {name=MC5 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -1460 -430 0 1 {name=l111 lab=q4}
-C {devices/lab_pin.sym} -1460 -370 0 1 {name=l112 lab=q5}
+C {devices/lab_pin.sym} -1460 -370 0 1 {name=l112 lab=m}
 C {devices/lab_pin.sym} -1500 -400 0 0 {name=l113 lab=PB}
 C {devices/lab_pin.sym} -1460 -400 0 1 {name=l114 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1300 -400 0 0 {name=MC6 L=8 W=2.03 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -1280 -430 0 1 {name=l115 lab=q5}
-C {devices/lab_pin.sym} -1280 -370 0 1 {name=l116 lab=m}
-C {devices/lab_pin.sym} -1320 -400 0 0 {name=l117 lab=PB}
-C {devices/lab_pin.sym} -1280 -400 0 1 {name=l118 lab=VDD}
 T {switch, off while LO = 1} 60 -270 0 0 0.2 0.2 {}
-T {C1 to C8: 8 equal units of 10.5 x 10.5 um, about 1.8 pF} -60 -130 0 0 0.3 0.3 {}
+T {C1 to C7: 7 equal units of 10.5 x 10.5 um, about 1.5 pF} -60 -130 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -2200 -50 0 0 {name=C1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -2200 -80 0 1 {name=l17 lab=CAP}
 C {devices/lab_pin.sym} -2200 -20 0 1 {name=l18 lab=VSS}
-T {C V_th / I_copy: about 120 us at tt} -2140 -70 0 0 0.2 0.2 {}
+T {C V_th / I_copy: about 122 us at tt, with the comparator's and the floor's gates} -2140 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -2020 -50 0 0 {name=C2 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -2020 -80 0 1 {name=l19 lab=CAP}
 C {devices/lab_pin.sym} -2020 -20 0 1 {name=l20 lab=VSS}
@@ -73,16 +68,13 @@ C {devices/lab_pin.sym} -1300 -20 0 1 {name=l122 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1120 -50 0 0 {name=C7 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1120 -80 0 1 {name=l123 lab=CAP}
 C {devices/lab_pin.sym} -1120 -20 0 1 {name=l124 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -940 -50 0 0 {name=C8 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -940 -80 0 1 {name=l125 lab=CAP}
-C {devices/lab_pin.sym} -940 -20 0 1 {name=l126 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l33 lab=CAP}
 C {devices/lab_pin.sym} 20 180 0 1 {name=l34 lab=VSS}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l35 lab=LO}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l36 lab=VSS}
-T {threshold: V_th = I_x R_th, about 0.49 V at tt} -2200 220 0 0 0.3 0.3 {}
-T {two PB unit copies into 32 units of the reference's resistor: t = C R_th I_x / I_copy, so R and C alone set it} -2200 250 0 0 0.2 0.2 {}
+T {threshold: V_th = I_x R_th, about 0.61 V at tt} -2200 220 0 0 0.3 0.3 {}
+T {two PB unit copies into 40 units of the reference's resistor: t = C R_th I_x / I_copy, so R and C alone set it} -2200 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2200 330 0 0 {name=MT1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -2180 300 0 1 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} -2180 360 0 1 {name=l128 lab=tx}
@@ -225,8 +217,40 @@ C {devices/lab_pin.sym} -520 630 0 1 {name=l230 lab=t31}
 C {devices/lab_pin.sym} -540 600 0 0 {name=l231 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -400 600 0 0 {name=RT32 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -400 570 0 1 {name=l232 lab=t31}
-C {devices/lab_pin.sym} -400 630 0 1 {name=l233 lab=VSS}
+C {devices/lab_pin.sym} -400 630 0 1 {name=l233 lab=t32}
 C {devices/lab_pin.sym} -420 600 0 0 {name=l234 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -2200 720 0 0 {name=RT33 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -2200 690 0 1 {name=l307 lab=t32}
+C {devices/lab_pin.sym} -2200 750 0 1 {name=l308 lab=t33}
+C {devices/lab_pin.sym} -2220 720 0 0 {name=l309 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -2080 720 0 0 {name=RT34 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -2080 690 0 1 {name=l310 lab=t33}
+C {devices/lab_pin.sym} -2080 750 0 1 {name=l311 lab=t34}
+C {devices/lab_pin.sym} -2100 720 0 0 {name=l312 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1960 720 0 0 {name=RT35 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1960 690 0 1 {name=l313 lab=t34}
+C {devices/lab_pin.sym} -1960 750 0 1 {name=l314 lab=t35}
+C {devices/lab_pin.sym} -1980 720 0 0 {name=l315 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1840 720 0 0 {name=RT36 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1840 690 0 1 {name=l316 lab=t35}
+C {devices/lab_pin.sym} -1840 750 0 1 {name=l317 lab=t36}
+C {devices/lab_pin.sym} -1860 720 0 0 {name=l318 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1720 720 0 0 {name=RT37 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1720 690 0 1 {name=l319 lab=t36}
+C {devices/lab_pin.sym} -1720 750 0 1 {name=l320 lab=t37}
+C {devices/lab_pin.sym} -1740 720 0 0 {name=l321 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1600 720 0 0 {name=RT38 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1600 690 0 1 {name=l322 lab=t37}
+C {devices/lab_pin.sym} -1600 750 0 1 {name=l323 lab=t38}
+C {devices/lab_pin.sym} -1620 720 0 0 {name=l324 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1480 720 0 0 {name=RT39 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1480 690 0 1 {name=l325 lab=t38}
+C {devices/lab_pin.sym} -1480 750 0 1 {name=l326 lab=t39}
+C {devices/lab_pin.sym} -1500 720 0 0 {name=l327 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -1360 720 0 0 {name=RT40 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -1360 690 0 1 {name=l328 lab=t39}
+C {devices/lab_pin.sym} -1360 750 0 1 {name=l329 lab=VSS}
+C {devices/lab_pin.sym} -1380 720 0 0 {name=l330 lab=VSS}
 T {comparator: CAP against TH, then a second stage for full swing at TC} 0 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 330 0 0 {name=MP L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l235 lab=VDD}
@@ -377,6 +401,41 @@ C {devices/lab_pin.sym} 1220 810 0 1 {name=l300 lab=VSS}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l301 lab=WT}
 C {devices/lab_pin.sym} 1220 780 0 1 {name=l302 lab=VSS}
 T {WB = !WT} 1260 700 0 0 0.2 0.2 {}
+T {floor: q high while CAP is under 0.32 to 0.44 V, below V_th at every corner; needs no reference,} 1860 220 0 0 0.3 0.3 {}
+T {so a drained capacitor holds TC low, and RST asserted, while the reference restarts} 1860 250 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 330 0 0 {name=MV1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 300 0 1 {name=l331 lab=VDD}
+C {devices/lab_pin.sym} 1920 360 0 1 {name=l332 lab=v1}
+C {devices/lab_pin.sym} 1880 330 0 0 {name=l333 lab=CAP}
+C {devices/lab_pin.sym} 1920 330 0 1 {name=l334 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 480 0 0 {name=MV2 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 450 0 1 {name=l335 lab=v1}
+C {devices/lab_pin.sym} 1920 510 0 1 {name=l336 lab=v2}
+C {devices/lab_pin.sym} 1880 480 0 0 {name=l337 lab=CAP}
+C {devices/lab_pin.sym} 1920 480 0 1 {name=l338 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 630 0 0 {name=MV3 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 600 0 1 {name=l339 lab=v2}
+C {devices/lab_pin.sym} 1920 660 0 1 {name=l340 lab=v3}
+C {devices/lab_pin.sym} 1880 630 0 0 {name=l341 lab=CAP}
+C {devices/lab_pin.sym} 1920 630 0 1 {name=l342 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 780 0 0 {name=MV4 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 750 0 1 {name=l343 lab=v3}
+C {devices/lab_pin.sym} 1920 810 0 1 {name=l344 lab=q}
+C {devices/lab_pin.sym} 1880 780 0 0 {name=l345 lab=CAP}
+C {devices/lab_pin.sym} 1920 780 0 1 {name=l346 lab=VDD}
+T {weak pull-up, 4 in series, lvt: pulls q up from VDD = 0.5 V} 1960 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 930 0 0 {name=MVN L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 900 0 1 {name=l347 lab=q}
+C {devices/lab_pin.sym} 1920 960 0 1 {name=l348 lab=VSS}
+C {devices/lab_pin.sym} 1880 930 0 0 {name=l349 lab=CAP}
+C {devices/lab_pin.sym} 1920 930 0 1 {name=l350 lab=VSS}
+T {wide: sets the trip low} 1960 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 1080 0 0 {name=MQ L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1050 0 1 {name=l351 lab=TC}
+C {devices/lab_pin.sym} 1920 1110 0 1 {name=l352 lab=VSS}
+C {devices/lab_pin.sym} 1880 1080 0 0 {name=l353 lab=q}
+C {devices/lab_pin.sym} 1920 1080 0 1 {name=l354 lab=VSS}
+T {TC low while q is high; L = 1 leaks little against the load} 1960 1060 0 0 0.2 0.2 {}
 T {estimated wire load, 2 fF each internal net} 1360 -480 0 0 0.3 0.3 {}
 C {devices/capa.sym} 1400 -400 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 -430 0 1 {name=l85 lab=m}
@@ -414,9 +473,6 @@ C {devices/lab_pin.sym} 1400 630 0 1 {name=l106 lab=VSS}
 C {devices/capa.sym} 1400 700 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 670 0 1 {name=l267 lab=q4}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l268 lab=VSS}
-C {devices/capa.sym} 1400 800 0 0 {name=Cw13 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 770 0 1 {name=l269 lab=q5}
-C {devices/lab_pin.sym} 1400 830 0 1 {name=l270 lab=VSS}
 C {devices/capa.sym} 1400 900 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 870 0 1 {name=l271 lab=tx}
 C {devices/lab_pin.sym} 1400 930 0 1 {name=l272 lab=VSS}
@@ -441,3 +497,15 @@ C {devices/lab_pin.sym} 1400 1530 0 1 {name=l304 lab=VSS}
 C {devices/capa.sym} 1400 1600 0 0 {name=Cw21 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 1570 0 1 {name=l305 lab=WB}
 C {devices/lab_pin.sym} 1400 1630 0 1 {name=l306 lab=VSS}
+C {devices/capa.sym} 1400 1700 0 0 {name=Cw22 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1670 0 1 {name=l355 lab=v1}
+C {devices/lab_pin.sym} 1400 1730 0 1 {name=l356 lab=VSS}
+C {devices/capa.sym} 1400 1800 0 0 {name=Cw23 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1770 0 1 {name=l357 lab=v2}
+C {devices/lab_pin.sym} 1400 1830 0 1 {name=l358 lab=VSS}
+C {devices/capa.sym} 1400 1900 0 0 {name=Cw24 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1870 0 1 {name=l359 lab=v3}
+C {devices/lab_pin.sym} 1400 1930 0 1 {name=l360 lab=VSS}
+C {devices/capa.sym} 1400 2000 0 0 {name=Cw25 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 1970 0 1 {name=l361 lab=q}
+C {devices/lab_pin.sym} 1400 2030 0 1 {name=l362 lab=VSS}
