@@ -214,3 +214,67 @@ def test_generated_segment_fault_moves_the_step():
     moved = steps_mv(d)
     assert moved[3] > 4 * base[3]
     assert np.allclose(np.delete(moved, [3, 7, 11]), np.delete(base, [3, 7, 11]), atol=1.0)
+
+
+def timer_wave(path, level, i_copy, c, v_trip, t_rst=2e-6, columns=("time", "v(vdd)", "v(cap)", "v(wt)", "v(rst)", "icopy")):
+    # lo falls at TIMER_START; the copy charges c at i_copy until v_trip, wt falls there, rst t_rst later
+    t0 = blocks.TIMER_START
+    t = np.arange(0, t0 + blocks.TIMER_RUN, 0.2e-6)
+    cap = np.clip((t - t0) * i_copy / c, 0, None)
+    t_trip = t0 + v_trip * c / i_copy
+    wt = np.where(t < t_trip, level, 0.0)
+    rst = np.where(t < t_trip + t_rst, level, 0.0)
+    values = {"time": t, "v(vdd)": np.full_like(t, level), "v(cap)": cap, "v(wt)": wt, "v(rst)": rst,
+              "icopy": np.where(t >= t0, i_copy, 0.0)}
+    np.savetxt(path, np.column_stack([values[name] for name in columns]), header=" ".join(columns), comments="")
+
+
+def fake_timer(monkeypatch, waves):
+    # stands in for ngspice: writes a known timer run for each supply level
+    def run(deck, folder):
+        level = float(folder.rsplit("_", 1)[1])
+        if level in waves:
+            timer_wave(os.path.join(folder, "timer.txt"), level, **waves[level])
+        return []
+    monkeypatch.setattr(blocks, "run_batch", run)
+
+
+def test_timer_output_read_and_fitted(tmp_path, monkeypatch):
+    # 1.8 pF, 9 nA at 1.4 V and 9.9 nA at 1.6 V, trip at 0.48 and 0.50 V: 96 and 90.9 us
+    waves = {1.4: dict(i_copy=9e-9, c=1.8e-12, v_trip=0.48), 1.6: dict(i_copy=9.9e-9, c=1.8e-12, v_trip=0.50)}
+    fake_timer(monkeypatch, waves)
+    raw = blocks.timer(FakeCorner(tmp_path), "header.spice", (1.4, 1.6))
+    assert raw[1.4]["t_charge"] == pytest.approx(96e-6, abs=0.3e-6)
+    assert raw[1.6]["t_charge"] == pytest.approx(90.909e-6, abs=0.3e-6)
+    assert raw[1.4]["charge"] == pytest.approx(1.8e-12 * 0.48, rel=0.01)
+    tm = fit.timer(raw)
+    assert tm.c == pytest.approx(1.8e-12, rel=0.01)
+    assert tm.i_charge0 == pytest.approx(9.45e-9, rel=0.01)
+    assert tm.kappa == pytest.approx(0.9e-9 / 0.2 / 9.45e-9, rel=0.02)
+    assert tm.v_th0 == pytest.approx(0.49, abs=2e-3)
+    assert tm.mu == pytest.approx(0.1, abs=0.02)
+    assert tm.t_lat == pytest.approx(2e-6, abs=0.3e-6)
+
+
+@pytest.mark.parametrize("columns", [("time", "v(vdd)", "v(cap)", "v(wt)", "v(rst)"),
+                                     ("time", "v(vdd)", "v(cap)", "v(wt)", "icopy")])
+def test_timer_output_missing_a_column_fails(tmp_path, monkeypatch, columns):
+    def run(deck, folder):
+        timer_wave(os.path.join(folder, "timer.txt"), 1.4, 9e-9, 1.8e-12, 0.48, columns=columns)
+        return []
+    monkeypatch.setattr(blocks, "run_batch", run)
+    with pytest.raises(SpiceError):
+        blocks.timer(FakeCorner(tmp_path), "header.spice", (1.4,))
+
+
+def test_timer_without_a_trip_fails(tmp_path, monkeypatch):
+    # the capacitor never reaches the trip inside the run
+    fake_timer(monkeypatch, {1.4: dict(i_copy=1e-9, c=1.8e-12, v_trip=0.48)})
+    with pytest.raises(SpiceError):
+        blocks.timer(FakeCorner(tmp_path), "header.spice", (1.4,))
+
+
+def test_timer_without_output_fails(tmp_path, monkeypatch):
+    fake_timer(monkeypatch, {})
+    with pytest.raises(SpiceError):
+        blocks.timer(FakeCorner(tmp_path), "header.spice", (1.4,))
