@@ -75,22 +75,17 @@ C {devices/lab_pin.sym} -20 150 0 0 {name=l35 lab=LO}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l36 lab=VSS}
 T {threshold: V_th = I_x R_th, about 0.61 V at tt} -2200 220 0 0 0.3 0.3 {}
 T {two PB unit copies into 40 units of the reference's resistor: t = C R_th I_x / I_copy, so R and C alone set it} -2200 250 0 0 0.2 0.2 {}
+T {gates on tg: PB while WT = 1, VDD once released, so their channel charge goes to VDD, not onto PB} -2200 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2200 330 0 0 {name=MT1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -2180 300 0 1 {name=l127 lab=VDD}
-C {devices/lab_pin.sym} -2180 360 0 1 {name=l128 lab=tx}
-C {devices/lab_pin.sym} -2220 330 0 0 {name=l129 lab=PB}
+C {devices/lab_pin.sym} -2180 360 0 1 {name=l128 lab=TH}
+C {devices/lab_pin.sym} -2220 330 0 0 {name=l129 lab=tg}
 C {devices/lab_pin.sym} -2180 330 0 1 {name=l130 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2020 330 0 0 {name=MT2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -2000 300 0 1 {name=l131 lab=VDD}
-C {devices/lab_pin.sym} -2000 360 0 1 {name=l132 lab=tx}
-C {devices/lab_pin.sym} -2040 330 0 0 {name=l133 lab=PB}
+C {devices/lab_pin.sym} -2000 360 0 1 {name=l132 lab=TH}
+C {devices/lab_pin.sym} -2040 330 0 0 {name=l133 lab=tg}
 C {devices/lab_pin.sym} -2000 330 0 1 {name=l134 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -1840 330 0 0 {name=MTS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -1820 300 0 1 {name=l135 lab=tx}
-C {devices/lab_pin.sym} -1820 360 0 1 {name=l136 lab=TH}
-C {devices/lab_pin.sym} -1860 330 0 0 {name=l137 lab=WT}
-C {devices/lab_pin.sym} -1820 330 0 1 {name=l138 lab=VSS}
-T {on only while WT = 1: once released TH falls to VSS, so the comparator holds the released state} -1780 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -2200 480 0 0 {name=RT1 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -2200 450 0 1 {name=l139 lab=TH}
 C {devices/lab_pin.sym} -2200 510 0 1 {name=l140 lab=t1}
@@ -473,9 +468,6 @@ C {devices/lab_pin.sym} 1400 630 0 1 {name=l106 lab=VSS}
 C {devices/capa.sym} 1400 700 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 670 0 1 {name=l267 lab=q4}
 C {devices/lab_pin.sym} 1400 730 0 1 {name=l268 lab=VSS}
-C {devices/capa.sym} 1400 900 0 0 {name=Cw14 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1400 870 0 1 {name=l271 lab=tx}
-C {devices/lab_pin.sym} 1400 930 0 1 {name=l272 lab=VSS}
 C {devices/capa.sym} 1400 1000 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 970 0 1 {name=l273 lab=TH}
 C {devices/lab_pin.sym} 1400 1030 0 1 {name=l274 lab=VSS}
@@ -509,3 +501,18 @@ C {devices/lab_pin.sym} 1400 1930 0 1 {name=l360 lab=VSS}
 C {devices/capa.sym} 1400 2000 0 0 {name=Cw25 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 1970 0 1 {name=l361 lab=q}
 C {devices/lab_pin.sym} 1400 2030 0 1 {name=l362 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -1840 330 0 0 {name=MTG L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1820 300 0 1 {name=l363 lab=PB}
+C {devices/lab_pin.sym} -1820 360 0 1 {name=l364 lab=tg}
+C {devices/lab_pin.sym} -1860 330 0 0 {name=l365 lab=WB}
+C {devices/lab_pin.sym} -1820 330 0 1 {name=l366 lab=VDD}
+T {pass, on while WT = 1: 0.2 um2 of gate injects little; regular Vt, as an lvt pass leaks 6 nA from tg at VDD into PB at ff, 70 C} -1780 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1600 400 0 0 {name=MTU L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -1580 370 0 1 {name=l367 lab=VDD}
+C {devices/lab_pin.sym} -1580 430 0 1 {name=l368 lab=tg}
+C {devices/lab_pin.sym} -1620 400 0 0 {name=l369 lab=WT}
+C {devices/lab_pin.sym} -1580 400 0 1 {name=l370 lab=VDD}
+T {pull-up, on once WT = 0; L = 8 so the one inverter delay it overlaps the pass draws a few fC from PB} -1540 370 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 2100 0 0 {name=Cw26 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 2070 0 1 {name=l371 lab=tg}
+C {devices/lab_pin.sym} 1400 2130 0 1 {name=l372 lab=VSS}

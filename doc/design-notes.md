@@ -640,3 +640,81 @@ recovery at 7.1 µs. The rows stand in `signoff/pending` until the comparator's 
 
 **tb_rearm ran out of time at ff_rchigh.** The release after the dip came 249 µs after it, past the
 deck's 300 µs window, so a measure failed; the deck now runs 450 µs past the dip.
+
+## Release delay at slow and typical transistors, 70 C (por_timer)
+
+Figures from `signoff run signoff/andonreset_delay.toml` and the other configurations (extracted core,
+other leaves schematic) and from a block deck of por_bmref, por_vstack, por_timer, the wait Schmitt and
+por_outbuf with VDD held, `lo` stepped low at 150 µs (schematic).
+
+**The release came 311 µs after a 1 µs ramp and 333 µs after a 0.5 V dip at ss, 70 C, 1.98 V.** The
+same configuration read 252.6 to 305.9 µs on the other power-up and 1.0 V dip rows at ss, 70 C, 210.4
+and 211.4 µs after the 0.5 V dip at tt, 70 C and at ss, 27 C, both 1.98 V, and 0.5 µs after a 0.5 V dip
+recovering over 10 ms at ff, 0 C, 1.62 V. The charge current was the PB copy less MSK, a regular-Vt
+nfet on NB. MSK's share of the copy doubled from 0 to 70 C at every process (0.26 to 0.35 at 0 C, 0.58
+to 0.67 at 70 C, block deck), so at ss, 70 C a third of the copy was left. The corners that CI ran pair
+ss with 0 C and ff with 70 C, where the share evened the two ends out, and none put slow or typical
+transistors at 70 C. The wait Schmitt added a supply term: V_T+ = 0.55 VDD, so the timer ran 15 % longer
+at 1.98 V than at 1.62 V, and on a slow edge it ran while VDD was still near the threshold. Over the
+three processes, 0 to 70 C and 1.62 to 1.98 V the timer alone went from 68 µs (ff, 0 C, 1.62 V) to 304 µs
+(ss, 70 C, 1.98 V).
+
+**First attempt: a narrower share (MSK W = 0.84 µm, L = 4 µm).** The timer was flat over temperature
+within 5 %, but ss against ff at one supply and temperature was still 1.80 and 2.14 over the supply range
+(block deck: 51.9 µs at ff, 70 C, 1.62 V to 111.1 µs at ss, 0 C, 1.98 V). The slow edges lose the
+comparator's lag and run the timer at the lower supply, the fast dips add the settle hold's 25 to 32 µs,
+and no charge current put both ends inside 20 to 200 µs. Not kept.
+
+**Fix: the timer trips at a PB copy through a resistor of the reference's type.** Two PB unit copies
+drive 40 res_high_po units, which sets V_th (0.61 V at tt), and a comparator (lvt pfet pair, nfet
+mirror, an lvt second stage for full swing) ends the wait when the capacitor passes it; the wait Schmitt
+now reads the comparator. Both the threshold current and the charge copy are n·V_T·ln 8/R, so
+t = C·R_th·I_x/I_copy, set by R and C alone. The charge copy is five lvt pfets in series (11 nA at tt,
+81 µm² for matching) into seven 10.5 µm MIM units. The threshold branch carries 190 nA and is on only
+while WT = 1, so after the release TH falls to VSS. A first cut left the comparator's tail on (30 nA at
+tt, past the plan's 10 nA for the timer after the release, iq 0.593 µA); the tail is now switched by WT
+too, with o1 held low, and the timer draws under 5 nA after the release at every corner (iq 0.562 µA at
+tt). MSK and its switch are gone, and with them the timer's NB port. The block deck, with the floor
+below, gives 119.6 to 127.1 µs at tt, 146.2 to 155.0 µs at ss and 95.3 to 101.2 µs at ff over 0 to 70 C
+and 1.62 to 1.98 V, and 92.6 to 98.2 µs at ss_rclow and 150.5 to 160.1 µs at ff_rchigh, where the
+passives move against the transistors.
+
+**The threshold copies' switch kicked the reference at the trip.** The macro configuration's CI run of
+commit 9b45ec5 read ref_startup 1514.2 µs at ff_hot on a 10 ms ramp (at most 20 µs). At ff_hot a unit
+PB copy at 1.2 V is already 9.8 % under its value at 1.98 V, and 6.1 % under at 1.5 V, where the timer
+trips on that ramp. An nfet switch, MTS, opened the threshold copies' drains at the trip; their 64 µm²
+of lvt channel went to Vds = 0 and took its charge from PB, so the unit copy fell another 4 % and stayed
+down for several µs, to 0.898 of its settled value. Left on, the copies pass the row (0 µs, the
+startup bench's deck run alone at ff_hot, 10 ms), but they carry 190 nA at tt, past the timer's 10 nA
+after the release. Their gates now sit on a node of their own, tg: a pass pfet joins it to PB while WT
+= 1 and a long pfet pulls it to VDD once WT = 0, so the channel's charge goes to VDD; the unit copy dips
+1 % for a few µs at the trip (the comparator's tail copy still switches there). A first cut with an lvt pass leaked 6 nA from tg at VDD into PB at ff, 70 C, and the
+unit copy ended 13 % low after the release; the pass is regular-Vt (13 fA). The same deck then reads
+ref_startup 0 µs.
+
+**The comparator's load lifted TC during start-up.** The kick pulls PB low, so the load copy sourced
+far more than its share while the pull-down on TC was a narrow regular-Vt device, and RST fell to 95.0 %
+of VDD at 0.91 V on a 1 µs ramp at sf_rchigh (98.6 % before the change). The load now has a pfet switch
+that is open while LO = 1, and the pull-down is lvt, W = 1, L = 0.5, as MD: 98.1 %.
+
+**With `lo` held at 0, a drained capacitor released RST at once.** tb_rearm holds `lo` at VSS through a
+0.5 V dip, where the old timer re-armed on its own. The re-arm pfets drained the capacitor, but the
+threshold was still 0 V while the reference restarted, the comparator read the capacitor's few tens of
+mV as above it, and the released state latched (hold 0 % at every corner). A floor now holds TC low
+while CAP is under 0.32 to 0.44 V (a weak stack of four lvt pfets against a wide lvt nfet, DC sweep over
+the corners and supplies), with no bias from the reference; V_th went from 32 to 40 units so it stays
+100 mV or more above the floor's trip, and the copy and capacitor were resized to keep the delay. The
+hold with `lo` held at 0 is 99.3 % at tt, ff_hot and fs_rclow.
+
+**Not fixed: with `lo` held at 0, a 0.5 V dip 90 µs after the release at ss_cold and sf_rchigh is not
+re-armed.** The capacitor has only charged to 0.96 V by then (11 nA into 1.6 pF, from the trip at 0.6
+V), so the re-arm pfets, which need VDD + |V_tp|, stay off, and RST is not asserted. The old timer's
+capacitor was near VDD by then. In the macro `lo` follows the detector and the settle hold's force, and
+every dip row re-asserts; a faster charge after the release would give the capacitor a path back into a
+falling VDD.
+
+**Not fixed: a 0.5 V dip recovering over 10 ms at ss_rclow releases about 11 µs after the crossing** (4.1
+µs before). The timer there runs about 90 µs (low resistors and capacitors), and the comparator decides
+about 9 mV under the 1 ms threshold, which costs about 80 µs at that slope. A longer timer would push
+the 0.5 V dip at ss, 0 C, 1.98 V (184.4 µs) past 200 µs. The row stays pending until the comparator's lag
+is cut.
