@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} -20 150 0 0 {name=l35 lab=LO}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l36 lab=VSS}
 T {threshold: V_th = I_x R_th, about 0.61 V at tt} -2200 220 0 0 0.3 0.3 {}
 T {two PB unit copies into 40 units of the reference's resistor: t = C R_th I_x / I_copy, so R and C alone set it} -2200 250 0 0 0.2 0.2 {}
-T {gates on tg: PB while WT = 1, VDD once released, so their channel charge goes to VDD, not onto PB} -2200 270 0 0 0.2 0.2 {}
+T {gates on tg: PB while WT = 1 or LO = 1, VDD once released, so their channel charge goes to VDD, not onto PB} -2200 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -2200 330 0 0 {name=MT1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -2180 300 0 1 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} -2180 360 0 1 {name=l128 lab=TH}
@@ -509,10 +509,38 @@ C {devices/lab_pin.sym} -1820 330 0 1 {name=l366 lab=VDD}
 T {pass, on while WT = 1: 0.2 um2 of gate injects little; regular Vt, as an lvt pass leaks 6 nA from tg at VDD into PB at ff, 70 C} -1780 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1600 400 0 0 {name=MTU L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -1580 370 0 1 {name=l367 lab=VDD}
-C {devices/lab_pin.sym} -1580 430 0 1 {name=l368 lab=tg}
+C {devices/lab_pin.sym} -1580 430 0 1 {name=l368 lab=tu}
 C {devices/lab_pin.sym} -1620 400 0 0 {name=l369 lab=WT}
 C {devices/lab_pin.sym} -1580 400 0 1 {name=l370 lab=VDD}
-T {pull-up, on once WT = 0; L = 8 so the one inverter delay it overlaps the pass draws a few fC from PB} -1540 370 0 0 0.2 0.2 {}
+T {pull-up, on once WT = 0 and LO = 0; L = 8 so the one inverter delay it overlaps MTG draws a few fC from PB} -1540 370 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 2100 0 0 {name=Cw26 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 2070 0 1 {name=l371 lab=tg}
 C {devices/lab_pin.sym} 1400 2130 0 1 {name=l372 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -2800 600 0 0 {name=MTV L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2780 570 0 1 {name=l373 lab=tu}
+C {devices/lab_pin.sym} -2780 630 0 1 {name=l374 lab=tg}
+C {devices/lab_pin.sym} -2820 600 0 0 {name=l375 lab=LO}
+C {devices/lab_pin.sym} -2780 600 0 1 {name=l376 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -2800 300 0 0 {name=MTH L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -2780 270 0 1 {name=l377 lab=PB}
+C {devices/lab_pin.sym} -2780 330 0 1 {name=l378 lab=tg}
+C {devices/lab_pin.sym} -2820 300 0 0 {name=l379 lab=lb}
+C {devices/lab_pin.sym} -2780 300 0 1 {name=l380 lab=VDD}
+T {second pass, on while LO = 1: tg follows PB from 0 V up, so its first join is not a kick at VDD = 0.9 V} -2740 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MLP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l381 lab=VDD}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l382 lab=lb}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l383 lab=LO}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l384 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1050 0 0 {name=MLN L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1020 0 1 {name=l385 lab=lb}
+C {devices/lab_pin.sym} 1220 1080 0 1 {name=l386 lab=VSS}
+C {devices/lab_pin.sym} 1180 1050 0 0 {name=l387 lab=LO}
+C {devices/lab_pin.sym} 1220 1050 0 1 {name=l388 lab=VSS}
+T {lb = !LO} 1260 970 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 2200 0 0 {name=Cw27 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 2170 0 1 {name=l389 lab=tu}
+C {devices/lab_pin.sym} 1400 2230 0 1 {name=l390 lab=VSS}
+C {devices/capa.sym} 1400 2300 0 0 {name=Cw28 m=1 value=2f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1400 2270 0 1 {name=l391 lab=lb}
+C {devices/lab_pin.sym} 1400 2330 0 1 {name=l392 lab=VSS}

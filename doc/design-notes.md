@@ -686,11 +686,14 @@ trips on that ramp. An nfet switch, MTS, opened the threshold copies' drains at 
 of lvt channel went to Vds = 0 and took its charge from PB, so the unit copy fell another 4 % and stayed
 down for several µs, to 0.898 of its settled value. Left on, the copies pass the row (0 µs, the
 startup bench's deck run alone at ff_hot, 10 ms), but they carry 190 nA at tt, past the timer's 10 nA
-after the release. Their gates now sit on a node of their own, tg: a pass pfet joins it to PB while WT
-= 1 and a long pfet pulls it to VDD once WT = 0, so the channel's charge goes to VDD; the unit copy dips
-1 % for a few µs at the trip (the comparator's tail copy still switches there). A first cut with an lvt pass leaked 6 nA from tg at VDD into PB at ff, 70 C, and the
-unit copy ended 13 % low after the release; the pass is regular-Vt (13 fA). The same deck then reads
-ref_startup 0 µs.
+after the release. Their gates now sit on a node of their own, tg: pass pfets join it to PB while WT
+= 1 or LO = 1 and a long pfet pulls it to VDD once both are 0, so the channel's charge goes to VDD; the
+unit copy dips 1 % for a few µs at the trip (the comparator's tail copy still switches there). A first
+cut with an lvt pass leaked 6 nA from tg at VDD into PB at ff, 70 C, and the unit copy ended 13 % low
+after the release; the passes are regular-Vt (13 fA). A pass on WT alone left tg at VDD until WT rose
+at 0.9 V on the way up and then joined it to PB; on 1 ms ramps at ss_cold the code-0 threshold read 3.0
+mV lower than before (2.2 mV with the second pass, on LO; model agreement 2.86 mV there, 0.98 mV
+before). The same deck reads ref_startup 0 µs.
 
 **The comparator's load lifted TC during start-up.** The kick pulls PB low, so the load copy sourced
 far more than its share while the pull-down on TC was a narrow regular-Vt device, and RST fell to 95.0 %
