@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} -2780 270 0 1 {name=l377 lab=PB}
 C {devices/lab_pin.sym} -2780 330 0 1 {name=l378 lab=tg}
 C {devices/lab_pin.sym} -2820 300 0 0 {name=l379 lab=lb}
 C {devices/lab_pin.sym} -2780 300 0 1 {name=l380 lab=VDD}
-T {second pass, on while LO = 1: tg follows PB from 0 V up, so its first join is not a kick at VDD = 0.9 V} -2740 270 0 0 0.2 0.2 {}
+T {second pass, a transmission gate on while LO = 1: tg follows PB from 0 V up, so their 64 um2 load PB on fast ramps as a direct gate would} -2740 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MLP L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l381 lab=VDD}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l382 lab=lb}
@@ -544,3 +544,9 @@ C {devices/lab_pin.sym} 1400 2230 0 1 {name=l390 lab=VSS}
 C {devices/capa.sym} 1400 2300 0 0 {name=Cw28 m=1 value=2f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 1400 2270 0 1 {name=l391 lab=lb}
 C {devices/lab_pin.sym} 1400 2330 0 1 {name=l392 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -2800 450 0 0 {name=MTN L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -2780 420 0 1 {name=l393 lab=tg}
+C {devices/lab_pin.sym} -2780 480 0 1 {name=l394 lab=PB}
+C {devices/lab_pin.sym} -2820 450 0 0 {name=l395 lab=LO}
+C {devices/lab_pin.sym} -2780 450 0 1 {name=l396 lab=VSS}
+T {nfet half: strong while PB is low in the ramp, where the pfet half is weak; lvt, off at Vgs = -PB once LO = 0} -2740 440 0 0 0.2 0.2 {}

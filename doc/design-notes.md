@@ -693,7 +693,12 @@ cut with an lvt pass leaked 6 nA from tg at VDD into PB at ff, 70 C, and the uni
 after the release; the passes are regular-Vt (13 fA). A pass on WT alone left tg at VDD until WT rose
 at 0.9 V on the way up and then joined it to PB; on 1 ms ramps at ss_cold the code-0 threshold read 3.0
 mV lower than before (2.2 mV with the second pass, on LO; model agreement 2.86 mV there, 0.98 mV
-before). The same deck reads ref_startup 0 µs.
+before). The same deck reads ref_startup 0 µs. With pfet passes alone, a 100 µs ramp that stops 15 mV
+short of the rising threshold released RST at sf and ss_rclow (stall bench, `make crossings`): the weak
+pfet left tg behind PB on the way up, so PB no longer carried the copies' 0.5 pF, it ended the ramp 3 mV
+above its settled level (8 % less current) as the settle hold let go, and the detector read the supply as
+above its threshold. An lvt nfet on LO makes the LO pass a transmission gate; tg follows PB as the gates
+did when they sat on it, PB ends that ramp 2 mV below its settled level as it did before, and RST holds.
 
 **The comparator's load lifted TC during start-up.** The kick pulls PB low, so the load copy sourced
 far more than its share while the pull-down on TC was a narrow regular-Vt device, and RST fell to 95.0 %
