@@ -181,7 +181,7 @@ a status names another run, its figures come from the CI run of the landed tree,
    * - R4-4
      - The timer capacitor, one cap_mim_m3_1 of 31.5 × 31.5 µm, is larger than the kit's generator draws (30 µm), so a layout would come out 9 % short.
      - medium
-     - C1 is four equal 10.5 × 10.5 µm units (about 0.9 pF) and the charge was retuned around the settle hold; the settle and stretch capacitors are single units of 7 and 5 µm.
+     - The timer capacitor is seven equal 10.5 × 10.5 µm units (1.6 pF); the settle and stretch capacitors are single units of 7 and 5 µm.
      - every delay row
      - Closed: release 34.9 to 189.1 µs over every power-up, dip, crossing, slow recovery and mismatch row (CI run of commit c90efe0, ``signoff run signoff/andonreset.toml``).
    * - R4-5
@@ -195,7 +195,7 @@ a status names another run, its figures come from the CI run of the landed tree,
      - medium
      - To come with the low-lag front-end.
      - dip_delay_0v5_slow_lowv; a row that prints V_rise,1ms − V_rise,10ms (to come)
-     - Open. The retuned timer brings the row to 34.9 µs, met, but the comparator's lag is as before: dip_delay_0v5_slow at ss_rclow (passives configuration) reads 4.1 µs and is pending.
+     - Open. dip_delay_0v5_slow_lowv is met, but the comparator's lag is as before: dip_delay_0v5_slow at ss_rclow (passives configuration) reads 15.0 µs with the R·C timer and is pending.
    * - R4-7
      - The planted faults took 732 s of a 24-minute CI run; fault_startup_node re-ran nine start-up combinations with 10 ms ramps.
      - medium
@@ -232,3 +232,9 @@ a status names another run, its figures come from the CI run of the landed tree,
      - Containment rows and a bound on the pin current's magnitude, as the plan gives, with measurement tests that hold a stuck channel and a negative current.
      - the channel's sequencing and back-power rows and their tests (to come)
      - Open: to come with the second domain.
+   * - R5-1
+     - ss, 70 C, 1.98 V: release 311 to 333 µs; the NB share took two thirds of the charge.
+     - high
+     - Trip at a PB copy through the reference's resistor type: delay follows R·C.
+     - delay configuration
+     - Closed: 30.8 to 182.1 µs.

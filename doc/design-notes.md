@@ -714,15 +714,16 @@ the corners and supplies), with no bias from the reference; V_th went from 32 to
 100 mV or more above the floor's trip, and the copy and capacitor were resized to keep the delay. The
 hold with `lo` held at 0 is 99.3 % at tt, ff_hot and fs_rclow.
 
-**Not fixed: with `lo` held at 0, a 0.5 V dip 90 µs after the release at ss_cold and sf_rchigh is not
-re-armed.** The capacitor has only charged to 0.96 V by then (11 nA into 1.6 pF, from the trip at 0.6
+**Not fixed: with `lo` held at 0, a 0.5 V dip 90 µs after the release at ss_cold_highv, sf and fs is
+not re-armed** (tb_rearm in `make crossings` at commit 04674d5: RST's least level through the dip 0.0004 % of
+VDD at sf and fs, and at ss_cold_highv no release follows, so the deck's measure fails). The capacitor has only charged to 0.96 V by then (11 nA into 1.6 pF, from the trip at 0.6
 V), so the re-arm pfets, which need VDD + |V_tp|, stay off, and RST is not asserted. The old timer's
 capacitor was near VDD by then. In the macro `lo` follows the detector and the settle hold's force, and
 every dip row re-asserts; a faster charge after the release would give the capacitor a path back into a
 falling VDD.
 
-**Not fixed: a 0.5 V dip recovering over 10 ms at ss_rclow releases about 11 µs after the crossing** (4.1
-µs before). The timer there runs about 90 µs (low resistors and capacitors), and the comparator decides
+**Not fixed: a 0.5 V dip recovering over 10 ms at ss_rclow releases 15.0 µs after the crossing** (4.1
+µs before; `make crossings` at commit 04674d5). The timer there runs about 90 µs (low resistors and capacitors), and the comparator decides
 about 9 mV under the 1 ms threshold, which costs about 80 µs at that slope. A longer timer would push
 the 0.5 V dip at ss, 0 C, 1.98 V (184.4 µs) past 200 µs. The row stays pending until the comparator's lag
 is cut.
