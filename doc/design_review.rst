@@ -183,7 +183,7 @@ a status names another run, its figures come from the CI run of the landed tree,
      - medium
      - The timer capacitor is seven equal 10.5 × 10.5 µm units (1.6 pF); the settle and stretch capacitors are single units of 7 and 5 µm.
      - every delay row
-     - Closed: release 34.9 to 189.1 µs over every power-up, dip, crossing, slow recovery and mismatch row (CI run of commit c90efe0, ``signoff run signoff/andonreset.toml``).
+     - Closed: release 30.8 to 185.5 µs over the power-up, dip and mismatch rows of the passives and delay configurations (sign-off runs of commit 04674d5); the slow recovery at ss_rclow is R4-6.
    * - R4-5
      - The longest delay, ss_cold at 1.98 V on a 1 µs ramp, has no row and reaches 198.8 µs in 20 samples.
      - medium

@@ -725,5 +725,5 @@ falling VDD.
 **Not fixed: a 0.5 V dip recovering over 10 ms at ss_rclow releases 15.0 µs after the crossing** (4.1
 µs before; `make crossings` at commit 04674d5). The timer there runs about 90 µs (low resistors and capacitors), and the comparator decides
 about 9 mV under the 1 ms threshold, which costs about 80 µs at that slope. A longer timer would push
-the 0.5 V dip at ss, 0 C, 1.98 V (184.4 µs) past 200 µs. The row stays pending until the comparator's lag
+the 0.5 V dip at ss, 0 C, 1.98 V (185.2 µs at ss_cold_highv in the same record) past 200 µs. The row stays pending until the comparator's lag
 is cut.
