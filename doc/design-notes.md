@@ -698,7 +698,8 @@ short of the rising threshold released RST at sf and ss_rclow (stall bench, `mak
 pfet left tg behind PB on the way up, so PB no longer carried the copies' 0.5 pF, it ended the ramp 3 mV
 above its settled level (8 % less current) as the settle hold let go, and the detector read the supply as
 above its threshold. An lvt nfet on LO makes the LO pass a transmission gate; tg follows PB as the gates
-did when they sat on it, PB ends that ramp 2 mV below its settled level as it did before, and RST holds.
+did when they sat on it, PB ends that ramp 2 mV below its settled level as it did before, and RST holds;
+the model agrees with the macro within 1.44 mV at ss_cold again (`make ramps` at commit 04674d5).
 
 **The comparator's load lifted TC during start-up.** The kick pulls PB low, so the load copy sourced
 far more than its share while the pull-down on TC was a narrow regular-Vt device, and RST fell to 95.0 %
