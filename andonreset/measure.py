@@ -76,14 +76,18 @@ def release_time(t, vdd, rst, start, stop=math.inf):
     return float(times[0])
 
 
+# least rst/vdd at the window's start, read between samples, and at the samples up to its stop (a hold's
+# stop is where rst leaves 0.9 vdd for the release, so it is not read there)
 def hold_min_pct(t, vdd, rst, start, stop):
     t, vdd, rst = _arrays(t, vdd, rst)
-    keep = (t >= start) & (t <= stop)
-    if not np.any(keep):
-        raise MeasureError(f"no samples between {start} and {stop}")
-    if np.any(vdd[keep] <= 0):
+    if not t[0] <= start <= stop <= t[-1]:
+        raise MeasureError(f"window {start} to {stop} is reversed or outside {t[0]} to {t[-1]}")
+    keep = (t > start) & (t <= stop)
+    tw = np.concatenate(([start], t[keep]))
+    vw, rw = np.interp(tw, t, vdd), np.interp(tw, t, rst)
+    if np.any(vw <= 0):
         raise MeasureError("vdd at or below 0 in the hold window")
-    return float(np.min(100 * rst[keep] / vdd[keep]))
+    return float(np.min(100 * rw / vw))
 
 
 def hold_end(t, vdd, rst, release):

@@ -105,8 +105,24 @@ def test_hold_end_and_least_hold():
         sag = pwl(t, (0, 1), (10 * US, 1), (11 * US, first), (12 * US, 1), (20 * US, 1),
                   (21 * US, second), (22 * US, 1), (t[-1], 1))
         assert hold_min_pct(t, vdd, vdd * sag, 0, 50 * US) == pytest.approx(92.0)
-    with pytest.raises(MeasureError):
-        hold_min_pct(t, vdd, rst, 30.01 * US, 30.02 * US)
+    # a window between two samples is read at its start
+    assert hold_min_pct(t, vdd, rst, 50.05 * US, 50.06 * US) == pytest.approx(99.5)
+    for start, stop in [(-1 * US, 50 * US), (50 * US, 200 * US), (40 * US, 30 * US)]:
+        with pytest.raises(MeasureError):
+            hold_min_pct(t, vdd, rst, start, stop)
+
+
+def test_hold_read_at_the_window_start_between_samples():
+    # 50 ns samples; rst/vdd climbs from 60 % to 100 % over 100 ns, and the window opens at 25 ns
+    t = np.arange(0, 1 * US, 0.05 * US)
+    vdd = np.full_like(t, 1.8)
+    rst = vdd * pwl(t, (0, 0.6), (0.1 * US, 1.0), (t[-1], 1.0))
+    assert hold_min_pct(t, vdd, rst, 0.025 * US, t[-1]) == pytest.approx(70.0)
+    assert hold_min_pct(t, vdd, rst, 0.075 * US, t[-1]) == pytest.approx(90.0)
+    # falling to 60 % at 0.1 us: the samples up to the stop are read, not the stop between samples
+    fall = rst[::-1]
+    assert hold_min_pct(t, vdd, fall, 0, t[-1] - 0.025 * US) == pytest.approx(80.0)
+    assert hold_min_pct(t, vdd, fall, 0, t[-1]) == pytest.approx(60.0)
 
 
 @pytest.mark.parametrize("tramp", [1 * US, 1e-3, 10e-3])
