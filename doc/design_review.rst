@@ -238,3 +238,9 @@ a status names another run, its figures come from the CI run of the landed tree,
      - Trip at a PB copy through the reference's resistor type: delay follows R·C.
      - delay configuration
      - Closed: 30.8 to 182.1 µs.
+   * - R5-2
+     - ss, 0 C, 1.98 V: RST 83.6 % of VDD at 0.9 V on a 1 µs return from 0 V; TC floated up before LO rose.
+     - medium
+     - MIM kick on the floor's q; TC drained with CAP as VDD falls.
+     - collapse bench, delay configuration
+     - Closed: 96.3 % or more over tt, ss, ff, 0 to 70 C.

@@ -728,3 +728,35 @@ falling VDD.
 about 9 mV under the 1 ms threshold, which costs about 80 µs at that slope. A longer timer would push
 the 0.5 V dip at ss, 0 C, 1.98 V (185.2 µs at ss_cold_highv in the same record) past 200 µs. The row stays pending until the comparator's lag
 is cut.
+
+## RST on 1 µs ramps from a collapsed supply (por_timer)
+
+Figures from the collapse bench (`signoff sim signoff/andonreset_delay.toml collapse`, extracted core,
+other leaves schematic): a 1 µs power-up, a 1 µs fall to 0 V after the release, 60 µs there (10 and
+300 µs where named) and a 1 µs return, with supply points every 2 ns along each edge.
+
+**RST was 83.6 % of VDD at VDD = 0.9 V on the return at ss, 0 C, 1.98 V (91.0 % on a first power-up).**
+The wait Schmitt reads TC, a node of a few fF. On a fast ramp none of its pull-downs conducts below
+VDD = 0.8 V: MF's gate LO is 0.25 V at VDD = 0.6 V, the floor's q is pulled up by four L = 8 µm pfets
+and stays near 0 V, and o1 is low. The Schmitt's input pfets couple TC to VDD, so TC rose to 0.40 V at
+VDD = 0.7 V; after a collapse TC also kept about 0.29 V through the 60 µs at 0 V (the drains' junctions
+to the well clamp it, and nothing on TC conducts at VDD = 0), and reached 0.64 V. WT and RST stayed low
+until LO rose near 0.8 V. The power-up bench read its hold at 50 ns steps from the first sample past
+0.9 V, where RST had already risen; the hold is now also read at the crossing itself.
+
+**First attempt: a capacitor from TC to VSS** (one 10.5 µm MIM unit, and a 7 µm one) with an nfet on the
+re-arm latch's g that drains TC as VDD falls. TC stayed under 0.07 V on a first power-up (97.2 %), but
+the nfet could not drain the larger node in the latch's short window, the return started at 0.37 V
+(83.5 %), and the release came 12 µs later. Not kept.
+
+**Second attempt, kept: the floor follows VDD on a fast ramp, and TC is drained with CAP.** A MIM unit of
+the array's size (about 0.2 pF against about 15 fF on q) couples q to VDD, so MQ holds TC low from about
+VDD = 0.5 V; once CAP is up MVN holds q at VSS and the coupling does nothing, and on 1 ms and 10 ms ramps
+the pull-up is fast enough. A regular-Vt nfet, W = 0.42 µm, on g drains TC while the re-arm drains CAP
+into the falling VDD, so no charge is left on TC for the return. With the fall simulated at 0.5 µs
+steps (a first version of the bench) q's level after the fall, and so the return's figure, moved by
+several points with the coupling's size; at 2 ns steps on every edge it settles near 0 V within the
+60 µs. Collapse bench at ss_cold_highv: first 97.2 %, return 96.3, 96.7 and 96.8 % after 10, 60 and
+300 µs at 0 V; over tt, ss and ff at 0 and 70 C and 1.62, 1.8 and 1.98 V (14 corners) the least is that
+96.3 %, release 107.0 to 167.0 µs. Power-up 1 µs at ss_cold_highv 96.2 %; iq at ff_hot 0.910 µA, timer
+5.0 nA, as before; the 0.5 V dip recovering over 10 ms at ss_rclow 14.6 µs (15.0 µs before).
