@@ -756,7 +756,9 @@ the pull-up is fast enough. A regular-Vt nfet, W = 0.42 µm, on g drains TC whil
 into the falling VDD, so no charge is left on TC for the return. With the fall simulated at 0.5 µs
 steps (a first version of the bench) q's level after the fall, and so the return's figure, moved by
 several points with the coupling's size; at 2 ns steps on every edge it settles near 0 V within the
-60 µs. Collapse bench at ss_cold_highv: first 97.2 %, return 96.3, 96.7 and 96.8 % after 10, 60 and
+60 µs. The coupling alone (MTX's gate on VSS, TC left at 0.29 V) reads 94.0, 95.9 and 96.7 % after 2,
+10 and 60 µs at 0 V, against 95.6, 96.3 and 96.7 % with MTX: the drain matters where the supply comes
+back soon and q is still below VSS. Collapse bench at ss_cold_highv: first 97.2 %, return 96.3, 96.7 and 96.8 % after 10, 60 and
 300 µs at 0 V; over tt, ss and ff at 0 and 70 C and 1.62, 1.8 and 1.98 V (14 corners) the least is that
 96.3 %, release 107.0 to 167.0 µs. Power-up 1 µs at ss_cold_highv 96.2 %; iq at ff_hot 0.910 µA, timer
 5.0 nA, as before; the 0.5 V dip recovering over 10 ms at ss_rclow 14.6 µs (15.0 µs before).
