@@ -241,6 +241,6 @@ a status names another run, its figures come from the CI run of the landed tree,
    * - R5-2
      - ss, 0 C, 1.98 V: RST 83.6 % of VDD at 0.9 V on a 1 µs return from 0 V; TC floated up before LO rose.
      - medium
-     - MIM kick on the floor's q; TC drained with CAP as VDD falls.
+     - One MIM unit couples the floor's q to VDD, so MQ holds TC low on fast ramps.
      - collapse bench, delay configuration
-     - Closed: 96.3 % or more over tt, ss, ff, 0 to 70 C.
+     - Closed: 93.9 % or more after 2 to 300 µs at 0 V at ss_cold_highv; 96.7 % or more after 60 µs over tt, ss, ff, 0 to 70 C, 1.62 to 1.98 V (signoff sim).

@@ -555,9 +555,3 @@ C {devices/lab_pin.sym} 1900 1200 0 1 {name=l397 lab=q}
 C {devices/lab_pin.sym} 1900 1260 0 1 {name=l398 lab=VDD}
 T {kick: q follows VDD on a 1 us ramp, where the pull-up is too slow, so MQ holds TC low from VDD = 0.5 V;} 1960 1210 0 0 0.2 0.2 {}
 T {one unit of the array, about 0.2 pF against about 15 fF on q; held at VSS by MVN once CAP is up} 1960 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MTX L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 520 70 0 1 {name=l399 lab=TC}
-C {devices/lab_pin.sym} 520 130 0 1 {name=l400 lab=VSS}
-C {devices/lab_pin.sym} 480 100 0 0 {name=l401 lab=g}
-C {devices/lab_pin.sym} 520 100 0 1 {name=l402 lab=VSS}
-T {drains TC with CAP as VDD falls, so no charge is left on TC for the return; regular Vt, g swings to CAP} 560 80 0 0 0.2 0.2 {}

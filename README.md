@@ -32,7 +32,7 @@ reference has settled. The supply range is 1.62 to 1.98 V.
 | por_vstack | the drawn core: two nfet_01v8 diodes (two W = 8 fingers each), a 30-unit res_high_po string (80 µm units) below them with five nfet segment switches, the stack copy with its cascode against two PB copies, the first restore stage, and MR, which turns the copy off under FRC |
 | por_vdet | bit and hysteresis inverters for the switches, second restore stage, FRC and REFOK gating of `ab` |
 | por_schmitt | 6-transistor inverting Schmitt trigger, used for the decision, after the timer's comparator and for the settle hold |
-| por_timer | 1.6 pF of cap_mim_m3_1 in seven equal units, charged while `lo` = 0 by a PB copy (five lvt pfets in series); a comparator ends the wait when the capacitor passes V_th, two PB unit copies through 40 res_high_po units of the reference's type, so the delay follows R·C and neither the supply nor the temperature; both are off once released, the V_th copies switched at their gates so that PB is not kicked; a floor that needs no bias holds the wait while the capacitor is drained, coupled to VDD by one MIM unit so that it holds on a 1 µs ramp too; lvt discharge, re-arm pfets and a latch that drain the capacitor, and the comparator's output with it, in a dip down to 0 V |
+| por_timer | 1.6 pF of cap_mim_m3_1 in seven equal units, charged while `lo` = 0 by a PB copy (five lvt pfets in series); a comparator ends the wait when the capacitor passes V_th, two PB unit copies through 40 res_high_po units of the reference's type, so the delay follows R·C and neither the supply nor the temperature; both are off once released, the V_th copies switched at their gates so that PB is not kicked; a floor that needs no bias holds the wait while the capacitor is drained, coupled to VDD by one MIM unit so that it holds on a 1 µs ramp too; lvt discharge, re-arm pfets and a latch that drain the capacitor in a dip down to 0 V |
 | por_outbuf | RST from `wt`, DET from `lo` |
 
 The leaf cells are xschem schematics in `xschem/`; the top level `spice/andonreset.spice` is

@@ -749,16 +749,22 @@ re-arm latch's g that drains TC as VDD falls. TC stayed under 0.07 V on a first 
 the nfet could not drain the larger node in the latch's short window, the return started at 0.37 V
 (83.5 %), and the release came 12 µs later. Not kept.
 
-**Second attempt, kept: the floor follows VDD on a fast ramp, and TC is drained with CAP.** A MIM unit of
-the array's size (about 0.2 pF against about 15 fF on q) couples q to VDD, so MQ holds TC low from about
-VDD = 0.5 V; once CAP is up MVN holds q at VSS and the coupling does nothing, and on 1 ms and 10 ms ramps
-the pull-up is fast enough. A regular-Vt nfet, W = 0.42 µm, on g drains TC while the re-arm drains CAP
-into the falling VDD, so no charge is left on TC for the return. With the fall simulated at 0.5 µs
-steps (a first version of the bench) q's level after the fall, and so the return's figure, moved by
-several points with the coupling's size; at 2 ns steps on every edge it settles near 0 V within the
-60 µs. The coupling alone (MTX's gate on VSS, TC left at 0.29 V) reads 94.0, 95.9 and 96.7 % after 2,
-10 and 60 µs at 0 V, against 95.6, 96.3 and 96.7 % with MTX: the drain matters where the supply comes
-back soon and q is still below VSS. Collapse bench at ss_cold_highv: first 97.2 %, return 96.3, 96.7 and 96.8 % after 10, 60 and
-300 µs at 0 V; over tt, ss and ff at 0 and 70 C and 1.62, 1.8 and 1.98 V (14 corners) the least is that
-96.3 %, release 107.0 to 167.0 µs. Power-up 1 µs at ss_cold_highv 96.2 %; iq at ff_hot 0.910 µA, timer
-5.0 nA, as before; the 0.5 V dip recovering over 10 ms at ss_rclow 14.6 µs (15.0 µs before).
+**Second attempt: the floor follows VDD on a fast ramp, and TC is drained with CAP.** A MIM unit couples
+q to VDD, and a regular-Vt nfet (MTX, W = 0.42 µm) on g drained TC while the re-arm drained CAP into
+the falling VDD. The collapse bench passed everywhere, but in the delay configuration's CI run a 1.0 V
+dip at ss_hot_highv chattered (dip_once 7, at most 5): the re-arm fired at VDD = 1.2 V, MTX pulled TC
+low and RST rose, then g decayed with CAP drained, ML (PB sagging with VDD, LO still 0) pulled TC back
+up, and RST fell for 30 ns until LO rose 2 µs later. MTX is gone.
+
+**Fix, kept: the coupling alone.** A MIM unit of the array's size (about 0.2 pF against about 15 fF on
+q) couples q to VDD, so MQ holds TC low from about VDD = 0.5 V on a fast ramp, and after a collapse
+pulls TC down from the 0.29 V it kept. Once CAP is up MVN holds q at VSS and the coupling does nothing,
+and on 1 ms and 10 ms ramps the pull-up is fast enough. With the fall simulated at 0.5 µs steps (a first
+version of the bench) q's level after the fall, and so the return's figure, moved by several points
+with the coupling's size; at 2 ns steps on every edge q settles near 0 V within the 60 µs at 0 V.
+Collapse bench at ss_cold_highv: first 97.2 %, return 93.9, 95.8, 96.7 and 96.8 % after 2, 10, 60 and
+300 µs at 0 V (83.6 % at 60 µs before); over tt, ss and ff at 0 and 70 C and 1.62, 1.8 and 1.98 V (14
+corners, 60 µs) the least is that 96.7 %, release 108.5 to 167.0 µs. Power-up 1 µs at ss_cold_highv
+96.2 %, and its dips re-assert once each; iq at ff_hot 0.910 µA, timer 5.0 nA, as before; the 0.5 V dip
+recovering over 10 ms at ss_rclow 14.5 µs (15.0 µs before). Signoff sim of each bench on the circuit
+with the coupling alone, extracted core, other leaves schematic.
