@@ -183,7 +183,7 @@ a status names another run, its figures come from the CI run of the landed tree,
      - medium
      - The timer capacitor is seven equal 10.5 × 10.5 µm units (1.6 pF); the settle and stretch capacitors are single units of 7 and 5 µm.
      - every delay row
-     - Closed: release 30.8 to 185.5 µs over the power-up, dip and mismatch rows of the passives and delay configurations (sign-off runs of commit 04674d5); the slow recovery at ss_rclow is R4-6.
+     - Closed: release 27.6 to 184.5 µs over the power-up, dip and mismatch rows of the passives and delay configurations; the slow recovery at ss_rclow is R4-6.
    * - R4-5
      - The longest delay, ss_cold at 1.98 V on a 1 µs ramp, has no row and reaches 198.8 µs in 20 samples.
      - medium
@@ -237,10 +237,10 @@ a status names another run, its figures come from the CI run of the landed tree,
      - high
      - Trip at a PB copy through the reference's resistor type: delay follows R·C.
      - delay configuration
-     - Closed: 30.8 to 182.1 µs.
+     - Closed: 27.6 to 182.5 µs.
    * - R5-2
-     - ss, 0 C, 1.98 V: RST 83.6 % of VDD at 0.9 V on a 1 µs return from 0 V; TC floated up before LO rose.
+     - 1 µs return from 0 V at ss, 0 C, 1.98 V: RST 83.6 % of VDD at 0.9 V.
      - medium
-     - One MIM unit couples the floor's q to VDD, so MQ holds TC low on fast ramps.
-     - collapse bench, delay configuration
-     - Closed: 93.9 % or more after 2 to 300 µs at 0 V at ss_cold_highv; 96.7 % or more after 60 µs over tt, ss, ff, 0 to 70 C, 1.62 to 1.98 V (signoff sim).
+     - A MIM couples the floor's q to VDD.
+     - collapse bench
+     - Closed: 96.7 %; 93.9 % after 2 µs at 0 V (signoff sim).

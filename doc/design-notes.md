@@ -766,5 +766,8 @@ Collapse bench at ss_cold_highv: first 97.2 %, return 93.9, 95.8, 96.7 and 96.8 
 300 µs at 0 V (83.6 % at 60 µs before); over tt, ss and ff at 0 and 70 C and 1.62, 1.8 and 1.98 V (14
 corners, 60 µs) the least is that 96.7 %, release 108.5 to 167.0 µs. Power-up 1 µs at ss_cold_highv
 96.2 %, and its dips re-assert once each; iq at ff_hot 0.910 µA, timer 5.0 nA, as before; the 0.5 V dip
-recovering over 10 ms at ss_rclow 14.5 µs (15.0 µs before). Signoff sim of each bench on the circuit
+recovering over 10 ms at ss_rclow 14.5 µs (15.0 µs before). In the CI run of commit 4f38d9b (30 min 3 s,
+nproc 8) every configuration passes but the pending slow recovery; the 0.5 V dip recovering over 10 ms
+at ff_cold_lowv reads 27.6 µs there (30.8 µs at commit 04674d5), and the collapse rows 97.2 % (first)
+and 96.7 % (return) at ss_cold_highv. Signoff sim of each bench on the circuit
 with the coupling alone, extracted core, other leaves schematic.
