@@ -7,44 +7,44 @@ blocks with the extracted por_vstack, no mismatch. Do not edit by hand.
 
 | code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0 | 1.3224 | 1.3602 | 1.2740 |
-| 1 | 1.3446 | 1.3807 | 1.3001 |
-| 2 | 1.3670 | 1.4010 | 1.3261 |
-| 3 | 1.3893 | 1.4217 | 1.3522 |
-| 4 | 1.4123 | 1.4418 | 1.3793 |
-| 5 | 1.4351 | 1.4619 | 1.4057 |
-| 6 | 1.4581 | 1.4819 | 1.4327 |
-| 7 | 1.4808 | 1.5020 | 1.4592 |
-| 8 | 1.5031 | 1.5223 | 1.4866 |
-| 9 | 1.5267 | 1.5421 | 1.5134 |
+| 0 | 1.3224 | 1.3629 | 1.2740 |
+| 1 | 1.3442 | 1.3822 | 1.2998 |
+| 2 | 1.3671 | 1.4025 | 1.3265 |
+| 3 | 1.3897 | 1.4220 | 1.3522 |
+| 4 | 1.4128 | 1.4416 | 1.3798 |
+| 5 | 1.4348 | 1.4619 | 1.4057 |
+| 6 | 1.4576 | 1.4821 | 1.4324 |
+| 7 | 1.4804 | 1.5020 | 1.4592 |
+| 8 | 1.5036 | 1.5223 | 1.4869 |
+| 9 | 1.5267 | 1.5426 | 1.5134 |
 | 10 | 1.5495 | 1.5629 | 1.5403 |
-| 11 | 1.5729 | 1.5829 | 1.5674 |
-| 12 | 1.5958 | 1.6035 | 1.5948 |
-| 13 | 1.6189 | 1.6238 | 1.6221 |
-| 14 | 1.6425 | 1.6441 | 1.6494 |
-| 15 | 1.6655 | 1.6646 | 1.6770 |
+| 11 | 1.5724 | 1.5827 | 1.5671 |
+| 12 | 1.5960 | 1.6035 | 1.5948 |
+| 13 | 1.6190 | 1.6238 | 1.6225 |
+| 14 | 1.6423 | 1.6443 | 1.6492 |
+| 15 | 1.6660 | 1.6646 | 1.6767 |
 
 ## Trimmed threshold against temperature (bench trim, code searched at 27 C)
 
 | corner | code | 0 C | 27 C | 70 C |
 |---|---|---|---|---|
-| tt | 7 | 1.5043 | 1.4808 | 1.4482 |
-| ss_cold | 7 | 1.5014 | 1.4777 | 1.4445 |
-| ff_hot | 6 | 1.4923 | 1.4671 | 1.4324 |
+| tt | 7 | 1.5044 | 1.4808 | 1.4482 |
+| ss_cold | 7 | 1.5019 | 1.4778 | 1.4443 |
+| ff_hot | 6 | 1.4928 | 1.4672 | 1.4327 |
 
 ## Release delay against ramp time (bench powerup, us)
 
 | corner | 1u | 10u | 100u | 1m | 10m |
 |---|---|---|---|---|---|
-| tt | 133.0 | 131.9 | 120.0 | 118.1 | 73.9 |
-| ss_cold | 159.0 | 161.9 | 146.9 | 143.0 | 86.6 |
-| ff_hot | 111.2 | 108.8 | 96.1 | 95.0 | 68.1 |
+| tt | 133.2 | 131.4 | 120.6 | 116.8 | 73.4 |
+| ss_cold | 159.0 | 158.4 | 148.4 | 141.8 | 83.7 |
+| ff_hot | 111.4 | 109.3 | 96.1 | 95.4 | 66.9 |
 
 ## Rows missed in these runs
 
-- `signoff sim signoff/andonreset.toml trim --corner tt --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.44824 V (at least 1.45, at most 1.55) at tt temp=70.0; 3 values from 1.4482 to 1.5043, 1 outside
-- `signoff sim signoff/andonreset.toml trim --corner ss_cold --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.44445 V (at least 1.45, at most 1.55) at ss_cold temp=70.0; 3 values from 1.4445 to 1.5014, 1 outside
-- `signoff sim signoff/andonreset.toml trim --corner ff_hot --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.43243 V (at least 1.45, at most 1.55) at ff_hot temp=70.0; 3 values from 1.4324 to 1.4923, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner tt --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.44819 V (at least 1.45, at most 1.55) at tt temp=70.0; 3 values from 1.4482 to 1.5044, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner ss_cold --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.44425 V (at least 1.45, at most 1.55) at ss_cold temp=70.0; 3 values from 1.4443 to 1.5019, 1 outside
+- `signoff sim signoff/andonreset.toml trim --corner ff_hot --samples 0 --at temp=0,27,70`: row vrise_trimmed_tight, missed on the schematic: 1.43266 V (at least 1.45, at most 1.55) at ff_hot temp=70.0; 3 values from 1.4327 to 1.4928, 1 outside
 
 ## Runs
 
