@@ -36,8 +36,7 @@ def phase(t, vdd, rst, vrise, start, stop):
     keep = (t >= start) & (t <= stop)
     t, vdd, rst = t[keep], vdd[keep], rst[keep]
     figures = measure.powerup(t, vdd, rst, vrise)
-    on = measure.first_crossing(t, vdd, measure.VDD_MIN, rising=True)
-    figures["at_0v9_pct"] = 100 * float(np.interp(on, t, rst)) / measure.VDD_MIN
+    figures["at_0v9_pct"] = 100 * float(np.interp(figures["on"], t, rst)) / measure.VDD_MIN
     return figures
 
 

@@ -123,7 +123,7 @@ def powerup(t, vdd, rst, vrise):
     edges = count_edges(t, vdd, rst)
     delay = (release - first_crossing(t, vdd, vrise, rising=True)) * 1e6
     ok = int(hold >= 100 * HOLD and edges == 1 and 20 <= delay <= 200)
-    return {"hold_min_pct": hold, "rst_edges": edges, "delay_us": delay, "ok": ok, "release": release}
+    return {"hold_min_pct": hold, "rst_edges": edges, "delay_us": delay, "ok": ok, "release": release, "on": t_on}
 
 
 def _dip_min(t, vdd, start):

@@ -132,6 +132,7 @@ def test_powerup_known_delay(tramp):
     got = powerup(t, vdd, rst, VRISE)
     assert got["delay_us"] == pytest.approx(66.05, abs=0.06)
     assert got["release"] == pytest.approx(cross + 66.05 * US, abs=0.06 * US)
+    assert got["on"] == pytest.approx(10 * US + tramp * 0.9 / 1.8, rel=1e-3)
     assert got["hold_min_pct"] == pytest.approx(100.0)
     assert got["rst_edges"] == 1
     assert got["ok"] == 1
