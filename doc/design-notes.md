@@ -769,5 +769,7 @@ corners, 60 µs) the least is that 96.7 %, release 108.5 to 167.0 µs. Power-up 
 recovering over 10 ms at ss_rclow 14.5 µs (15.0 µs before). In the CI run of commit 4f38d9b (30 min 3 s,
 nproc 8) every configuration passes but the pending slow recovery; the 0.5 V dip recovering over 10 ms
 at ff_cold_lowv reads 27.6 µs there (30.8 µs at commit 04674d5), and the collapse rows 97.2 % (first)
-and 96.7 % (return) at ss_cold_highv. Signoff sim of each bench on the circuit
+and 96.7 % (return) at ss_cold_highv. Off the signed-off corners (signoff sim of the collapse bench,
+60 µs at 0 V): sf_rchigh 97.3 % first and 96.5 % return, fs_rclow 99.2 % both; 4 mismatch samples at
+ss_cold_highv 97.1 to 97.5 % first and 96.3 to 97.0 % return, release 157.6 to 169.7 µs. Signoff sim of each bench on the circuit
 with the coupling alone, extracted core, other leaves schematic.
